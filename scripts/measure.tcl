@@ -1,0 +1,510 @@
+# cartune measurements
+
+namespace eval ::cartune {
+    namespace export *
+}
+
+# Read a whitespace table with one header line of names
+proc ::cartune::read_table {path} {
+    if {![file readable $path]} {
+        error "table $path: missing or unreadable"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} {
+        error "table $path: no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "table $path: first line is not a header"
+        }
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "table $path: row $row has [llength $fields] fields, expected $width"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "table $path: row $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+# Fetch one column, failing on a missing name
+proc ::cartune::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column '$name' (have: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Interpolate the times where a waveform crosses a level
+proc ::cartune::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not '$edge'"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "crossings: need two equal lists of at least two samples"
+    }
+    set result {}
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set rising [expr {$previousValue < $level && $v >= $level}]
+        set falling [expr {$previousValue > $level && $v <= $level}]
+        if {($edge eq "rise" && $rising) || ($edge eq "fall" && $falling)} {
+            set fraction [expr {($level - $previousValue) / double($v - $previousValue)}]
+            lappend result [expr {$previousTime + $fraction * ($t - $previousTime)}]
+        }
+        set previousTime $t
+        set previousValue $v
+    }
+    return $result
+}
+
+# Drop crossings before a time
+proc ::cartune::after_time {crossingTimes start} {
+    set kept {}
+    foreach t $crossingTimes {
+        if {$t >= $start} {
+            lappend kept $t
+        }
+    }
+    return $kept
+}
+
+# Mean frequency from rising crossings after the settling time
+proc ::cartune::frequency {times values level {settle 0.0}} {
+    set edges [after_time [crossings $times $values $level rise] $settle]
+    if {[llength $edges] < 3} {
+        error "frequency: only [llength $edges] rising edges after $settle s"
+    }
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    return [expr {([llength $edges] - 1) / $span}]
+}
+
+# Periods between successive rising crossings
+proc ::cartune::periods {times values level {settle 0.0}} {
+    set edges [after_time [crossings $times $values $level rise] $settle]
+    set result {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend result [expr {$b - $a}]
+    }
+    return $result
+}
+
+# High time as a share of the period, in percent
+proc ::cartune::duty {times values level {settle 0.0}} {
+    set rises [after_time [crossings $times $values $level rise] $settle]
+    set falls [after_time [crossings $times $values $level fall] $settle]
+    if {[llength $rises] < 3} {
+        error "duty: only [llength $rises] rising edges after $settle s"
+    }
+    set total 0.0
+    set count 0
+    foreach start [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        foreach fall $falls {
+            if {$fall > $start && $fall < $next} {
+                set total [expr {$total + ($fall - $start) / ($next - $start)}]
+                incr count
+                break
+            }
+        }
+    }
+    if {$count == 0} {
+        error "duty: no falling edge inside a cycle"
+    }
+    return [expr {100.0 * $total / $count}]
+}
+
+# Peak-to-peak swing after settling, in percent of the supply
+proc ::cartune::swing {times values supply {settle 0.0}} {
+    set low Inf
+    set high -Inf
+    foreach t $times v $values {
+        if {$t < $settle} continue
+        if {$v < $low} {set low $v}
+        if {$v > $high} {set high $v}
+    }
+    if {$low == Inf} {
+        error "swing: no sample after $settle s"
+    }
+    return [expr {100.0 * ($high - $low) / $supply}]
+}
+
+# Time from start after which every cycle reaches 90 % and 10 % of the supply
+proc ::cartune::full_swing_time {times values supply start} {
+    set middle [expr {0.5 * $supply}]
+    set edges [after_time [crossings $times $values $middle rise] $start]
+    if {[llength $edges] < 4} {
+        error "full swing: only [llength $edges] cycles after $start s"
+    }
+
+    # find the extremes of each cycle between mid-level rises
+    set cycleHigh {}
+    set cycleLow {}
+    set index 0
+    set count [llength $edges]
+    foreach edge $edges {lappend cycleHigh -Inf; lappend cycleLow Inf}
+    foreach t $times v $values {
+        if {$t < [lindex $edges 0]} continue
+        while {$index < $count - 1 && $t >= [lindex $edges [expr {$index + 1}]]} {
+            incr index
+        }
+        if {$index >= $count - 1} break
+        if {$v > [lindex $cycleHigh $index]} {lset cycleHigh $index $v}
+        if {$v < [lindex $cycleLow $index]} {lset cycleLow $index $v}
+    }
+
+    # walk back from the last whole cycle to the first failing one
+    set first -1
+    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
+        set good [expr {[lindex $cycleHigh $k] >= 0.9 * $supply && [lindex $cycleLow $k] <= 0.1 * $supply}]
+        if {!$good} break
+        set first $k
+    }
+    if {$first < 0} {
+        error "full swing: the last cycle does not reach 90 % and 10 % of the supply"
+    }
+    return [expr {[lindex $edges $first] - $start}]
+}
+
+# Time after start when the periods enter and stay within a share of a reference
+proc ::cartune::settle_time {edgeTimes reference tolerance start} {
+    set edges [after_time $edgeTimes $start]
+    if {[llength $edges] < 3} {
+        error "settle: only [llength $edges] edges after $start s"
+    }
+    set settled ""
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set error [expr {abs(($b - $a) - $reference) / $reference}]
+        if {$error > $tolerance} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $a
+        }
+    }
+    if {$settled eq ""} {
+        error "settle: the last period is not within [expr {100 * $tolerance}] % of the reference"
+    }
+    return [expr {$settled - $start}]
+}
+
+# Smallest and largest of a list of figures
+proc ::cartune::worst_min {values} {
+    if {[llength $values] == 0} {
+        error "worst: empty list"
+    }
+    return [lindex [lsort -real $values] 0]
+}
+
+proc ::cartune::worst_max {values} {
+    if {[llength $values] == 0} {
+        error "worst: empty list"
+    }
+    return [lindex [lsort -real $values] end]
+}
+
+# Fine tuning span of one band, in percent
+proc ::cartune::span {frequencies} {
+    set low [worst_min $frequencies]
+    set high [worst_max $frequencies]
+    if {$low <= 0} {
+        error "span: frequencies must be positive"
+    }
+    return [expr {200.0 * ($high - $low) / ($high + $low)}]
+}
+
+# Overlap of code k with the slower code k+1, in percent
+proc ::cartune::overlap {frequenciesCode frequenciesNext} {
+    set lowCode [worst_min $frequenciesCode]
+    set highNext [worst_max $frequenciesNext]
+    return [expr {200.0 * ($highNext - $lowCode) / ($highNext + $lowCode)}]
+}
+
+# Vct above which the tuning slope falls below a share of its largest value
+proc ::cartune::knee {controls frequencies {share 0.25}} {
+    if {[llength $controls] != [llength $frequencies] || [llength $controls] < 3} {
+        error "knee: need equal lists of at least three points"
+    }
+    set slopes {}
+    foreach v0 [lrange $controls 0 end-1] v1 [lrange $controls 1 end] \
+            f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] {
+        if {$v1 <= $v0} {
+            error "knee: control values must rise"
+        }
+        lappend slopes [expr {($f1 - $f0) / ($v1 - $v0)}]
+    }
+    set steepest [worst_max $slopes]
+    if {$steepest <= 0} {
+        error "knee: the frequency never rises with the control"
+    }
+    set peak [lsearch -exact $slopes $steepest]
+    for {set k $peak} {$k < [llength $slopes]} {incr k} {
+        if {[lindex $slopes $k] < $share * $steepest} {
+            return [lindex $controls $k]
+        }
+    }
+    return [lindex $controls end]
+}
+
+# Phase shift in radians from matched edges, positive when the edges come earlier
+proc ::cartune::phase_shift {referenceEdges shiftedEdges period start} {
+    set reference [after_time $referenceEdges $start]
+    set shifted [after_time $shiftedEdges [expr {$start - 0.5 * $period}]]
+    if {[llength $reference] < 2 || [llength $shifted] < 2} {
+        error "phase shift: too few edges after $start s"
+    }
+    set total 0.0
+    set count 0
+    foreach t $reference {
+        set nearest ""
+        foreach s $shifted {
+            if {$nearest eq "" || abs($s - $t) < abs($nearest - $t)} {
+                set nearest $s
+            }
+        }
+        if {abs($nearest - $t) > 0.25 * $period} {
+            error "phase shift: edge at $t s has no partner within a quarter period"
+        }
+        set total [expr {$total + $t - $nearest}]
+        incr count
+    }
+    return [expr {2.0 * acos(-1) * $total / $count / $period}]
+}
+
+# Impulse sensitivity from a phase shift and the injected charge
+proc ::cartune::isf {phaseShift charge chargeMax} {
+    if {$charge == 0} {
+        error "isf: injected charge is zero"
+    }
+    return [expr {$phaseShift * $chargeMax / $charge}]
+}
+
+# Periodic copy of equally spaced samples, delayed by a share of the period
+proc ::cartune::periodic_delay {samples share} {
+    set count [llength $samples]
+    if {$count < 2} {
+        error "periodic delay: need at least two samples"
+    }
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set position [expr {$k - $share * $count}]
+        set position [expr {$position - $count * floor($position / $count)}]
+        set below [expr {int(floor($position)) % $count}]
+        set above [expr {($below + 1) % $count}]
+        set fraction [expr {$position - floor($position)}]
+        lappend result [expr {(1.0 - $fraction) * [lindex $samples $below] + $fraction * [lindex $samples $above]}]
+    }
+    return $result
+}
+
+# Mean of a list
+proc ::cartune::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean: empty list"
+    }
+    set total 0.0
+    foreach v $values {set total [expr {$total + $v}]}
+    return [expr {$total / [llength $values]}]
+}
+
+# Phase noise of one noise source in linear units (1/Hz)
+#
+# gammas holds the source's effective ISF (drain node less source node) at
+# equally spaced phases, white and flicker its one-sided current densities
+# (A^2/Hz) at the same phases, flicker taken at the offset itself.
+proc ::cartune::pn_source {gammas white flicker chargeMax offset} {
+    set count [llength $gammas]
+    if {$count == 0 || [llength $white] != $count || [llength $flicker] != $count} {
+        error "pn source: ISF and noise lists differ in length"
+    }
+    set whiteSum 0.0
+    set flickerSum 0.0
+    foreach g $gammas w $white f $flicker {
+        if {$w < 0 || $f < 0} {
+            error "pn source: negative noise density"
+        }
+        set whiteSum [expr {$whiteSum + $g * $g * $w}]
+        set flickerSum [expr {$flickerSum + $g * sqrt($f)}]
+    }
+    set omega [expr {2.0 * acos(-1) * $offset}]
+    set whiteTerm [expr {$whiteSum / $count}]
+    set flickerTerm [expr {pow($flickerSum / $count, 2)}]
+    return [expr {($whiteTerm + $flickerTerm) / (2.0 * $chargeMax * $chargeMax * $omega * $omega)}]
+}
+
+# Phase noise of a control-voltage noise through the tuning gain (1/Hz)
+proc ::cartune::pn_tuning {gain voltageDensity offset} {
+    return [expr {$gain * $gain * $voltageDensity / (2.0 * $offset * $offset)}]
+}
+
+# Decibels of a linear phase-noise density
+proc ::cartune::dbc {linear} {
+    if {$linear <= 0} {
+        error "dbc: phase noise must be positive"
+    }
+    return [expr {10.0 * log10($linear)}]
+}
+
+# Oscillator figure of merit in dBc/Hz
+proc ::cartune::fom {noiseDbc carrier offset powerMilliwatt} {
+    if {$powerMilliwatt <= 0 || $carrier <= 0 || $offset <= 0} {
+        error "fom: carrier, offset and power must be positive"
+    }
+    return [expr {$noiseDbc - 20.0 * log10($carrier / $offset) + 10.0 * log10($powerMilliwatt)}]
+}
+
+# Collect 'name = number' lines from simulator output
+proc ::cartune::figures {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[string is double -strict $value]} {
+                dict set result $name $value
+            }
+        }
+    }
+    return $result
+}
+
+# Per-device noise of one ngspice noise point, from an ASCII raw file
+#
+# Returns a dict from device name to {total flicker}, both in A^2/Hz when
+# the output is a 1 ohm current sense. ngspice gives each generator as a
+# root density, and lists a device's total under its bare name.
+proc ::cartune::read_noise_raw {path} {
+    if {![file readable $path]} {
+        error "noise file $path: missing or unreadable"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set variables [lsearch -exact $lines "Variables:"]
+    set values [lsearch -exact $lines "Values:"]
+    if {$variables < 0 || $values < 0 || $values < $variables} {
+        error "noise file $path: not an ASCII raw file"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$variables + 1}] [expr {$values - 1}]] {
+        set fields [split [string trimleft $line \t] \t]
+        if {[llength $fields] < 2} {
+            error "noise file $path: garbled variable line '$line'"
+        }
+        lappend names [lindex $fields 1]
+    }
+    set numbers {}
+    foreach line [lrange $lines [expr {$values + 1}] end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        set value [lindex $fields end]
+        if {![string is double -strict $value]} {
+            error "noise file $path: '$value' is not a number"
+        }
+        lappend numbers $value
+    }
+    if {[llength $numbers] != [llength $names]} {
+        error "noise file $path: [llength $names] variables but [llength $numbers] values"
+    }
+    # split device totals from their generators
+    set generators {}
+    foreach name $names value $numbers {
+        if {[regexp {^onoise_(.+)$} $name -> generator] && $generator ne "spectrum"} {
+            lappend generators $generator $value
+        }
+    }
+    set known [dict create]
+    foreach {generator value} $generators {
+        dict set known $generator 1
+    }
+    set devices {}
+    set flicker {}
+    foreach {generator value} $generators {
+        set owner ""
+        set start 0
+        while {[set cut [string first _ $generator $start]] >= 0} {
+            set prefix [string range $generator 0 [expr {$cut - 1}]]
+            if {[dict exists $known $prefix]} {
+                set owner $prefix
+                break
+            }
+            set start [expr {$cut + 1}]
+        }
+        if {$owner eq ""} {
+            dict set devices $generator [expr {$value * $value}]
+        } elseif {[regexp {^_flicker$|1/f} [string range $generator [string length $owner] end]]} {
+            set previous [expr {[dict exists $flicker $owner] ? [dict get $flicker $owner] : 0.0}]
+            dict set flicker $owner [expr {$previous + $value * $value}]
+        }
+    }
+    set result {}
+    dict for {device total} $devices {
+        set part 0.0
+        if {[dict exists $flicker $device]} {
+            set part [dict get $flicker $device]
+        }
+        dict set result $device [list $total [expr {min($part, $total)}]]
+    }
+    if {[dict size $result] == 0} {
+        error "noise file $path: no per-device noise (was the summary count given?)"
+    }
+    return $result
+}
+
+# Value of a sampled waveform at a time, by linear interpolation
+proc ::cartune::sample_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "sample: $time s is outside the wave"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Mean shift between matched edges of two runs inside a window, in seconds
+proc ::cartune::edge_offset {edgesA edgesB from to} {
+    set total 0.0
+    set count 0
+    foreach a $edgesA {
+        if {$a < $from || $a > $to} continue
+        set nearest ""
+        foreach b $edgesB {
+            if {$nearest eq "" || abs($b - $a) < abs($nearest - $a)} {
+                set nearest $b
+            }
+        }
+        set total [expr {$total + $nearest - $a}]
+        incr count
+    }
+    if {$count == 0} {
+        error "edge offset: no edge between $from and $to s"
+    }
+    return [expr {$total / $count}]
+}

@@ -1,0 +1,78 @@
+# Figures from the waves a deck wrote
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# Read the supply back from the corner's parameters
+proc supply {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Whole macro: frequency, swing and duty between 30 and 80 ns
+proc post_sim {} {
+    set table [::cartune::read_table [file join [folder] sim_wave.txt]]
+    set times [::cartune::column $table time]
+    set clock [::cartune::column $table v(clk_out)]
+    set vdd [supply]
+    set window {}
+    set values {}
+    foreach t $times v $clock {
+        if {$t <= 80e-9} {
+            lappend window $t
+            lappend values $v
+        }
+    }
+    set started 0
+    if {![catch {::cartune::frequency $window $values [expr {0.5 * $vdd}] 30e-9} frequency]} {
+        set swing [::cartune::swing $window $values $vdd 30e-9]
+        set started [expr {$swing >= 90.0}]
+        report freq_mhz [expr {$frequency / 1e6}]
+        report swing_pct $swing
+        report duty_pct [::cartune::duty $window $values [expr {0.5 * $vdd}] 30e-9]
+    } else {
+        puts "no oscillation: $frequency"
+    }
+    report started $started
+}
+
+# Start-up: full swing and period settling after enable at 0.2 us
+proc post_startup {} {
+    set vdd [supply]
+    set middle [expr {0.5 * $vdd}]
+    set reference [::cartune::read_table [file join [folder] startup_reference.txt]]
+    set referencePeriods [::cartune::periods [::cartune::column $reference time] \
+        [::cartune::column $reference v(clk_out)] $middle 20e-9]
+    set period [::cartune::mean $referencePeriods]
+
+    set table [::cartune::read_table [file join [folder] startup_wave.txt]]
+    set times [::cartune::column $table time]
+    set clock [::cartune::column $table v(clk_out)]
+    set enable 200e-9
+    report t_full_swing_us [expr {[::cartune::full_swing_time $times $clock $vdd $enable] / 1e-6}]
+    set edges [::cartune::crossings $times $clock $middle rise]
+    report t_settle_us [expr {[::cartune::settle_time $edges $period 0.02 $enable] / 1e-6}]
+    report period_ref_ns [expr {$period / 1e-9}]
+}
+
+set bench [lindex $argv 0]
+if {[info procs post_$bench] eq ""} {
+    puts stderr "post: unknown bench '$bench'"
+    exit 2
+}
+if {[catch {post_$bench} message]} {
+    puts stderr "post $bench: $message"
+    exit 1
+}

@@ -1,0 +1,111 @@
+# cartune tuning table
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
+# Deck that sweeps vct in one band
+proc band_deck {header netlist band controls} {
+    set body [::cartune::surroundings]
+    append body "\n.param vct_set=[lindex $controls 0] band=$band\n"
+    append body ".ic v(xdut.tap)=0\n"
+    append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
+    foreach vct $controls {
+        append body "alterparam vct_set = $vct\nreset\ntran 5p 40n 15n\n"
+        append body "wrdata [wave_name $band $vct] v(clk_out)\n"
+    }
+    append body ".endc"
+    return [::cartune::compose "cartune tuning sweep, band $band" $header $netlist $body]
+}
+
+proc wave_name {band vct} {
+    return [format "tune_b%d_v%03d.txt" $band [expr {round($vct * 100)}]]
+}
+
+# Sweep every band and measure each point
+proc sweep {folder header netlist controls vdd} {
+    set decks {}
+    for {set band 0} {$band < 8} {incr band} {
+        set deck [file join $folder tune_band$band.sp]
+        ::cartune::write_file $deck [band_deck $header $netlist $band $controls]
+        lappend decks $deck
+    }
+    puts "tune: [llength $decks] bands x [llength $controls] vct points, [::cartune::jobs] at a time"
+    ::cartune::run_all $folder $decks [::cartune::jobs]
+
+    set table {}
+    for {set band 0} {$band < 8} {incr band} {
+        foreach vct $controls {
+            set wave [::cartune::read_table [file join $folder [wave_name $band $vct]]]
+            set frequency [::cartune::frequency [::cartune::column $wave time] \
+                [::cartune::column $wave v(clk_out)] [expr {0.5 * $vdd}] 20e-9]
+            dict set table $band $vct $frequency
+        }
+    }
+    return $table
+}
+
+# Span, overlap and knee over vct 0.1 to 0.6 V
+proc figures {table controls} {
+    set spans {}
+    set overlaps {}
+    set knees {}
+    set fine {}
+    foreach vct $controls {
+        if {$vct >= 0.1 - 1e-9 && $vct <= 0.6 + 1e-9} {
+            lappend fine $vct
+        }
+    }
+    for {set band 0} {$band < 8} {incr band} {
+        set inWindow {}
+        foreach vct $fine {lappend inWindow [dict get $table $band $vct]}
+        dict set ranges $band $inWindow
+        lappend spans [::cartune::span $inWindow]
+        set all {}
+        foreach vct $controls {lappend all [dict get $table $band $vct]}
+        lappend knees [::cartune::knee $controls $all]
+    }
+    for {set band 0} {$band < 7} {incr band} {
+        lappend overlaps [::cartune::overlap [dict get $ranges $band] [dict get $ranges [expr {$band + 1}]]]
+    }
+    return [list $spans $overlaps $knees]
+}
+
+proc write_csv {path table controls} {
+    set lines [list "band,[join [lmap vct $controls {format vct_%.2f $vct}] ,]"]
+    dict for {band row} $table {
+        set cells [list $band]
+        foreach vct $controls {lappend cells [format %.3f [expr {[dict get $row $vct] / 1e6}]]}
+        lappend lines [join $cells ,]
+    }
+    ::cartune::write_file $path [join $lines \n]\n
+}
+
+proc main {arguments} {
+    lassign [::cartune::run_files] header netlist folder vdd
+    if {[lindex $arguments 0] eq "table"} {
+        set controls {}
+        for {set k 0} {$k <= 16} {incr k} {lappend controls [format %.2f [expr {0.05 * $k}]]}
+    } else {
+        set controls {0.1 0.2 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.7}
+    }
+    set table [sweep $folder $header $netlist $controls $vdd]
+
+    # print the table in MHz
+    set csv [file join $folder tune.csv]
+    write_csv $csv $table $controls
+    puts "tune: frequency in MHz, one row a band code, written to $csv"
+    puts [string map {, "  "} [::cartune::read_file $csv]]
+
+    lassign [figures $table $controls] spans overlaps knees
+    for {set band 0} {$band < 8} {incr band} {
+        puts [format "tune: band %d span %.2f %% knee %.2f V" $band [lindex $spans $band] [lindex $knees $band]]
+    }
+    puts [format "span_min_pct = %.4f" [::cartune::worst_min $spans]]
+    puts [format "overlap_min_pct = %.4f" [::cartune::worst_min $overlaps]]
+    puts [format "knee_v = %.4f" [::cartune::worst_min $knees]]
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "tune: $message"
+    exit 1
+}

@@ -1,0 +1,275 @@
+# Measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
+
+set pi [expr {acos(-1)}]
+
+# Build a sampled wave from a script of t
+proc wave {stop step body} {
+    set times {}
+    set values {}
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set t [expr {$k * $step}]
+        lappend times $t
+        lappend values [apply [list t $body] $t]
+    }
+    return [list $times $values]
+}
+
+# Square wave of a given period and high share, swinging 0 to 1.2 V
+proc square {period high stop step} {
+    wave $stop $step "expr {fmod(\$t, $period) < $high * $period ? 1.2 : 0.0}"
+}
+
+test frequency-sine "500 MHz sine gives 500 MHz" -body {
+    lassign [wave 20e-9 2e-12 {expr {0.6 + 0.5 * sin(2 * acos(-1) * 500e6 * $t)}}] t v
+    format %.4f [expr {[::cartune::frequency $t $v 0.6 2e-9] / 1e6}]
+} -result 500.0000
+
+test frequency-both-edges "the wave starts high, so it has one fall more than rises" -body {
+    lassign [square 2e-9 0.5 20e-9 1e-12] t v
+    set rises [llength [::cartune::crossings $t $v 0.6 rise]]
+    set falls [llength [::cartune::crossings $t $v 0.6 fall]]
+    list $rises $falls [format %.1f [expr {[::cartune::frequency $t $v 0.6] / 1e6}]]
+} -result {9 10 500.0}
+
+test frequency-too-short "two edges cannot give a frequency" -body {
+    lassign [square 2e-9 0.5 3e-9 1e-12] t v
+    ::cartune::frequency $t $v 0.6
+} -returnCodes error -match glob -result {frequency: only * rising edges*}
+
+test crossings-bad-edge "an unknown edge name fails" -body {
+    ::cartune::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {edge must be rise or fall*}
+
+test duty-unequal "30 % high is not 70 %" -body {
+    lassign [square 2e-9 0.3 20e-9 1e-12] t v
+    format %.1f [::cartune::duty $t $v 0.6]
+} -result 30.0
+
+test duty-swapped "the inverted wave gives 70 %" -body {
+    lassign [square 2e-9 0.3 20e-9 1e-12] t v
+    set inverted {}
+    foreach x $v {lappend inverted [expr {1.2 - $x}]}
+    format %.1f [::cartune::duty $t $inverted 0.6]
+} -result 70.0
+
+test swing-half "a 0.3 to 0.9 V wave is 50 % of 1.2 V" -body {
+    lassign [wave 10e-9 5e-12 {expr {0.6 + 0.3 * sin(2 * acos(-1) * 500e6 * $t)}}] t v
+    format %.1f [::cartune::swing $t $v 1.2 1e-9]
+} -result 50.0
+
+test full-swing-growing "a growing wave reaches full swing once it passes 90 % and 10 %" -body {
+    # amplitude grows by 0.1 V each 2 ns cycle around 0.6 V
+    lassign [wave 40e-9 2e-12 {
+        set amplitude [expr {min(0.6, 0.05 + 0.05 * floor($t / 2e-9))}]
+        expr {0.6 + $amplitude * sin(2 * acos(-1) * 500e6 * $t)}
+    }] t v
+    format %.2f [expr {[::cartune::full_swing_time $t $v 1.2 0.0] * 1e9}]
+} -result 18.00
+
+test full-swing-never "a wave stuck at half swing fails" -body {
+    lassign [wave 20e-9 5e-12 {expr {0.6 + 0.3 * sin(2 * acos(-1) * 500e6 * $t)}}] t v
+    ::cartune::full_swing_time $t $v 1.2 0.0
+} -returnCodes error -match glob -result {full swing: the last cycle*}
+
+test settle-period "periods settle 2 % after the third edge" -body {
+    set edges {0 3e-9 5.5e-9 7.52e-9 9.52e-9 11.52e-9 13.52e-9}
+    format %.2f [expr {[::cartune::settle_time $edges 2e-9 0.02 0.0] * 1e9}]
+} -result 5.50
+
+test settle-never "a period that drifts at the end fails" -body {
+    ::cartune::settle_time {0 2e-9 4e-9 6e-9 8.2e-9} 2e-9 0.02 0.0
+} -returnCodes error -match glob -result {settle: the last period*}
+
+test worst-orders "the worst is found in either order" -body {
+    list [::cartune::worst_min {12.5 10.2 14.0}] [::cartune::worst_min {14.0 10.2 12.5}] \
+        [::cartune::worst_max {3.1 7.4 5.0}] [::cartune::worst_max {7.4 3.1 5.0}]
+} -result {10.2 10.2 7.4 7.4}
+
+test worst-empty "an empty list has no worst" -body {
+    ::cartune::worst_min {}
+} -returnCodes error -result {worst: empty list}
+
+test span-known "450 to 550 MHz is a 20 % span" -body {
+    format %.2f [::cartune::span {550 450 500}]
+} -result 20.00
+
+test overlap-sign "codes that overlap give a positive figure and a gap a negative one" -body {
+    list [format %.3f [::cartune::overlap {500 560} {470 510}]] \
+        [format %.3f [::cartune::overlap {500 560} {440 490}]]
+} -result {1.980 -2.020}
+
+test overlap-order "swapping the codes changes the answer" -body {
+    format %.3f [::cartune::overlap {470 510} {500 560}]
+} -result 17.476
+
+test knee-flat "the slope collapses above 0.45 V" -body {
+    ::cartune::knee {0.1 0.2 0.3 0.4 0.45 0.5 0.6} {400 420 440 460 470 471 471}
+} -result 0.45
+
+test knee-never-rises "a falling curve has no knee" -body {
+    ::cartune::knee {0.1 0.2 0.3} {500 490 480}
+} -returnCodes error -match glob -result {knee: the frequency never rises*}
+
+test phase-advance "edges 10 ps early on a 2 ns period advance the phase" -body {
+    set reference {10e-9 12e-9 14e-9 16e-9}
+    set shifted {9.99e-9 11.99e-9 13.99e-9 15.99e-9}
+    format %.5f [::cartune::phase_shift $reference $shifted 2e-9 9e-9]
+} -result [format %.5f [expr {2 * $pi * 10e-12 / 2e-9}]]
+
+test phase-retard "late edges give a negative shift" -body {
+    set reference {10e-9 12e-9 14e-9}
+    set shifted {10.01e-9 12.01e-9 14.01e-9}
+    expr {[::cartune::phase_shift $reference $shifted 2e-9 9e-9] < 0}
+} -result 1
+
+test isf-scale "the ISF scales with the charge ratio" -body {
+    format %.3f [::cartune::isf 0.02 1e-15 1e-13]
+} -result 2.000
+
+test delay-integer "a quarter-period delay moves four of sixteen samples" -body {
+    set samples {}
+    for {set k 0} {$k < 16} {incr k} {lappend samples $k}
+    lrange [::cartune::periodic_delay $samples 0.25] 0 5
+} -result {12.0 13.0 14.0 15.0 0.0 1.0}
+
+test delay-fraction "a delay between samples interpolates" -body {
+    ::cartune::periodic_delay {0 10 20 30} 0.125
+} -result {15.0 5.0 15.0 25.0}
+
+# Closed forms for the phase-noise sum
+#
+# With Gamma = cos(x) and a white density S, mean(Gamma^2 S) = S / 2, so
+# L = S / (4 q^2 w^2). With Gamma = 0.5 + cos(x) and a flicker density F,
+# mean(Gamma sqrt F) = 0.5 sqrt F, so L = F / (8 q^2 w^2).
+proc samples {count body} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {2 * acos(-1) * $k / $count}]
+        lappend result [apply [list x $body] $x]
+    }
+    return $result
+}
+
+test pn-white "white noise through a cosine ISF" -body {
+    set gamma [samples 32 {expr {cos($x)}}]
+    set white [samples 32 {expr {1e-22}}]
+    set flicker [samples 32 {expr {0.0}}]
+    set expected [expr {1e-22 / (4 * 1e-26 * pow(2 * acos(-1) * 1e6, 2))}]
+    format %.4f [expr {[::cartune::pn_source $gamma $white $flicker 1e-13 1e6] / $expected}]
+} -result 1.0000
+
+test pn-flicker "flicker noise sees only the ISF's mean" -body {
+    set gamma [samples 32 {expr {0.5 + cos($x)}}]
+    set white [samples 32 {expr {0.0}}]
+    set flicker [samples 32 {expr {4e-22}}]
+    set expected [expr {4e-22 / (8 * 1e-26 * pow(2 * acos(-1) * 1e6, 2))}]
+    format %.4f [expr {[::cartune::pn_source $gamma $white $flicker 1e-13 1e6] / $expected}]
+} -result 1.0000
+
+test pn-equal-nodes "a source between two nodes of equal ISF adds nothing" -body {
+    set node [samples 32 {expr {0.3 + sin($x)}}]
+    set difference {}
+    foreach a $node b $node {lappend difference [expr {$a - $b}]}
+    set white [samples 32 {expr {1e-22}}]
+    set flicker [samples 32 {expr {1e-22}}]
+    ::cartune::pn_source $difference $white $flicker 1e-13 1e6
+} -result 0.0
+
+test pn-dbc "the white case in dBc/Hz" -body {
+    set gamma [samples 32 {expr {cos($x)}}]
+    set white [samples 32 {expr {1e-22}}]
+    set flicker [samples 32 {expr {0.0}}]
+    format %.2f [::cartune::dbc [::cartune::pn_source $gamma $white $flicker 1e-13 1e6]]
+} -result [format %.2f [expr {10 * log10(1e-22 / (4 * 1e-26 * pow(2 * $pi * 1e6, 2)))}]]
+
+test pn-mismatch "lists of different length fail" -body {
+    ::cartune::pn_source {1 2} {1} {1 1} 1e-13 1e6
+} -returnCodes error -match glob -result {pn source: ISF and noise lists differ*}
+
+test pn-negative "a negative density fails" -body {
+    ::cartune::pn_source {1} {-1e-22} {0} 1e-13 1e6
+} -returnCodes error -match glob -result {pn source: negative*}
+
+test pn-tuning "100 MHz/V and 1e-16 V^2/Hz at 1 MHz" -body {
+    format %.3f [::cartune::dbc [::cartune::pn_tuning 100e6 1e-16 1e6]]
+} -result [format %.3f [expr {10 * log10(1e16 * 1e-16 / 2e12)}]]
+
+test fom-known "-100 dBc/Hz at 1 MHz from 500 MHz with 0.72 mW" -body {
+    format %.2f [::cartune::fom -100 500e6 1e6 0.72]
+} -result [format %.2f [expr {-100 - 20 * log10(500) + 10 * log10(0.72)}]]
+
+test dbc-zero "zero phase noise has no decibel value" -body {
+    ::cartune::dbc 0.0
+} -returnCodes error -match glob -result {dbc: *}
+
+test table-read "a table from the test cases reads by column" -body {
+    set table [::cartune::read_table [file join [file dirname [file normalize [info script]]] cases wave_good.txt]]
+    list [::cartune::column $table time] [::cartune::column $table v(tap)]
+} -result {{0 1e-10 2e-10} {0.1 0.5 0.7}}
+
+test table-garbled "a non-numeric sample fails" -body {
+    ::cartune::read_table [file join [file dirname [file normalize [info script]]] cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test table-ragged "a short row fails" -body {
+    ::cartune::read_table [file join [file dirname [file normalize [info script]]] cases wave_ragged.txt]
+} -returnCodes error -match glob -result {*row 3 has 1 fields, expected 2}
+
+test table-missing "a missing file fails" -body {
+    ::cartune::read_table /nonexistent/cartune/wave.txt
+} -returnCodes error -match glob -result {*missing or unreadable}
+
+test column-missing "an absent column fails" -body {
+    ::cartune::column {time {0 1}} v(out)
+} -returnCodes error -match glob -result {no column 'v(out)'*}
+
+test figures-parse "only whole 'name = number' lines count" -body {
+    ::cartune::figures "freq_mhz = 5.0e2\nfreq_mhz2 = 5 targ= 3\nidd_ua = abc\n  swing_pct =  98.5 "
+} -result {freq_mhz 5.0e2 swing_pct 98.5}
+
+test sample-between "a sample halfway between points is their mean" -body {
+    format %.6f [::cartune::sample_at {0 1e-9 2e-9} {0.0 0.4 1.2} 1.5e-9]
+} -result 0.800000
+
+test sample-outside "a time outside the wave fails" -body {
+    ::cartune::sample_at {0 1e-9} {0.0 0.4} 2e-9
+} -returnCodes error -match glob -result {sample: * is outside the wave}
+
+test offset-sign "a run whose edges come 3 ps later gives +3 ps" -body {
+    set a {10e-9 12e-9 14e-9 16e-9}
+    set b {10.003e-9 12.003e-9 14.003e-9 16.003e-9}
+    list [format %.1f [expr {[::cartune::edge_offset $a $b 11e-9 15e-9] * 1e12}]] \
+        [format %.1f [expr {[::cartune::edge_offset $b $a 11e-9 15e-9] * 1e12}]]
+} -result {3.0 -3.0}
+
+test offset-empty "a window without edges fails" -body {
+    ::cartune::edge_offset {1e-9 2e-9} {1e-9 2e-9} 5e-9 6e-9
+} -returnCodes error -match glob -result {edge offset: no edge*}
+
+test noise-raw "device totals and flicker parts are squared root densities" -body {
+    set devices [::cartune::read_noise_raw [file join [file dirname [file normalize [info script]]] cases noise_two_devices.raw]]
+    set result {}
+    foreach device [lsort [dict keys $devices]] {
+        lassign [dict get $devices $device] total flicker
+        lappend result $device [format %.3g $total] [format %.3g $flicker]
+    }
+    set result
+} -result {n.xdut.xbias.xr1.nr1 4e-24 1e-24 n.xdut.xring.x1.xp.nsg13_lv_pmos 2.5e-23 9e-24}
+
+test noise-raw-short "a raw file with a value missing fails" -body {
+    ::cartune::read_noise_raw [file join [file dirname [file normalize [info script]]] cases noise_short.raw]
+} -returnCodes error -match glob -result {*8 variables but 7 values}
+
+test noise-raw-missing "a missing raw file fails" -body {
+    ::cartune::read_noise_raw /nonexistent/cartune/noise.raw
+} -returnCodes error -match glob -result {*missing or unreadable}
+
+test noise-raw-table "a plain table is not a raw file" -body {
+    ::cartune::read_noise_raw [file join [file dirname [file normalize [info script]]] cases wave_good.txt]
+} -returnCodes error -match glob -result {*not an ASCII raw file}
+
+cleanupTests
