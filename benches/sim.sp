@@ -20,10 +20,10 @@ vvct vct_src 0 {vct_set}
 * start the ring off its balance point
 .ic v(xdut.tap)=0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(clk_out) v(xdut.tap) i(vmacro)
-tran 20p 140n
+tran 25p 140n
 
 * supply current, running and disabled
 meas tran idd_run avg i(vmacro) from=40n to=80n
