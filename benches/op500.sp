@@ -19,90 +19,94 @@ vvct vct_src 0 {vct_set}
 .option method=gear reltol=1e-3
 .control
 save v(clk_out) i(vmacro) v(vdd_macro)
+
+* bookkeeping lives in the const plot, so every run sees it
 let target = 500e6
-
-* read the corner's supply once
-tran 5p 1n
-meas tran vdd_corner avg v(vdd_macro) from=0 to=1n
-
-* pick the band nearest 500 MHz at vct 0.3 V
 let best_band = -1
 let best_error = 1e12
 let code = 0
-while code < 8
-  alterparam band = $&code
-  alterparam vct_set = 0.3
-  reset
-  tran 5p 40n
-  let tper = 0
-  meas tran tper trig v(clk_out) val=0.6 rise=6 targ v(clk_out) val=0.6 rise=16
-  if tper > 0
-    let f = 10/tper
-    echo "band $&code at 0.3 V: $&f Hz"
-    if abs(f - target) < best_error
-      let best_error = abs(f - target)
-      let best_band = code
-    end
-  else
-    echo "band $&code at 0.3 V: no oscillation"
-  end
-  let code = code + 1
-end
-alterparam band = $&best_band
-
-* bisect vct to 500 MHz within 0.1 %
 let low = 0
 let high = 0.8
-let vct_500_v = -1
 let step = 0
-let f = 0
-while step < 14
-  let middle = (low + high)/2
-  alterparam vct_set = $&middle
+let vct_500_v = -1
+let f_nominal = 0
+let f_low = 0
+let f_high = 0
+let idd_found = 0
+let vdd_corner = 0
+
+* pick the band nearest 500 MHz at vct 0.3 V
+while code < 8
+  set text = "$&const.code"
+  alterparam band = $text
+  alterparam vct_set = 0.3
   reset
-  tran 5p 40n
+  tran 50p 45n
   let tper = 0
-  meas tran tper trig v(clk_out) val=0.6 rise=6 targ v(clk_out) val=0.6 rise=16
-  meas tran idd_run avg i(vmacro) from=20n to=40n
+  meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
   if tper > 0
-    let f = 10/tper
+    let f = 8/tper
+    echo "op500: band $text at 0.3 V gives $&f Hz"
+    if abs(f - const.target) < const.best_error
+      let const.best_error = abs(f - const.target)
+      let const.best_band = const.code
+    end
   else
-    let f = 0
+    echo "op500: band $text at 0.3 V does not oscillate"
   end
-  let vct_500_v = middle
-  if abs(f - target) < 0.001*target
+  let const.code = const.code + 1
+end
+set text = "$&const.best_band"
+alterparam band = $text
+
+* bisect vct to 500 MHz within 0.1 %
+while const.step < 14
+  let const.vct_500_v = (const.low + const.high)/2
+  set text = "$&const.vct_500_v"
+  alterparam vct_set = $text
+  reset
+  tran 50p 45n
+  let tper = 0
+  meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
+  meas tran idd_run avg i(vmacro) from=20n to=45n
+  meas tran vdd_run avg v(vdd_macro) from=20n to=45n
+  let const.f_nominal = 0
+  if tper > 0
+    let const.f_nominal = 8/tper
+  end
+  let const.idd_found = idd_run
+  let const.vdd_corner = vdd_run
+  echo "op500: vct $text V gives $&const.f_nominal Hz"
+  if abs(const.f_nominal - const.target) < 0.001*const.target
     break
   end
-  if f < target
-    let low = middle
+  if const.f_nominal < const.target
+    let const.low = const.vct_500_v
   else
-    let high = middle
+    let const.high = const.vct_500_v
   end
-  let step = step + 1
+  let const.step = const.step + 1
 end
-let f_nominal = f
-let power_mw = -1e3*idd_run*vdd_corner
-let band_500 = best_band
 
-* supply pushing at the found point
+* supply pushing at the point found
 alterparam vdd = 1.08
 reset
-tran 5p 40n
+tran 50p 45n
 let tper = 0
-meas tran tper trig v(clk_out) val=0.6 rise=6 targ v(clk_out) val=0.6 rise=16
-let f_low = 0
+meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
 if tper > 0
-  let f_low = 10/tper
+  let const.f_low = 8/tper
 end
 alterparam vdd = 1.32
 reset
-tran 5p 40n
+tran 50p 45n
 let tper = 0
-meas tran tper trig v(clk_out) val=0.6 rise=6 targ v(clk_out) val=0.6 rise=16
-let f_high = 0
+meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
 if tper > 0
-  let f_high = 10/tper
+  let const.f_high = 8/tper
 end
+
+setplot const
 let f_most = f_nominal
 let f_least = f_nominal
 if f_low > f_most
@@ -118,9 +122,12 @@ if f_high < f_least
   let f_least = f_high
 end
 let pushing_pct = 100*(f_most - f_least)/f_nominal
-
+let power_mw = -1e3*idd_found*vdd_corner
+let band_500 = best_band
+let f_500_mhz = f_nominal/1e6
 print vct_500_v
 print band_500
+print f_500_mhz
 print pushing_pct
 print power_mw
 .endc

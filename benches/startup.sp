@@ -25,13 +25,13 @@ set wr_vecnames
 * reference period from the running operating point
 alterparam en_initial=1
 reset
-tran 5p 60n
+tran 25p 60n
 wrdata startup_reference.txt v(clk_out)
 
 * start from disabled, enable at 0.2 us
 alterparam en_initial=0
 reset
-tran 10p 3u
+tran 50p 3u
 wrdata startup_wave.txt v(clk_out)
 .endc
 .end

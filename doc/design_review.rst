@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it, each working concrete failing cases through it. The table keeps every
 finding with its fix and the run that covers it. A second reading of the plan
-added the cases R9 to R11. Status is as of the last CI signoff run.
+added the cases R9 to R11, and R12 came from the first phase-noise run of the
+whole macro, which changed the bias block. Status is as of the last CI signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +99,12 @@ added the cases R9 to R11. Status is as of the last CI signoff run.
        start-up period is compared with that of a run started from the DC
        operating point.
      - Project row ``start_settle`` at every corner.
+   * - R12
+     - The ring's source device runs near the edge of saturation, so noise
+       on an unfiltered ``pcas`` moves the ring current. The beta
+       multiplier's noise gave -87 dBc/Hz at tt against the -93 limit.
+     - high
+     - ``pcas`` is filtered like ``pgate`` (2 MOhm rhigh, about 2 pF to
+       vdd) and bypassed by the same timer during start-up.
+     - ``pnoise`` prints ``pn_bias_dbc``; ``bias_start`` and
+       ``start_enable`` at every corner.

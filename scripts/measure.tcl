@@ -144,7 +144,10 @@ proc ::cartune::swing {times values supply {settle 0.0}} {
 }
 
 # Time from start after which every cycle reaches 90 % and 10 % of the supply
-proc ::cartune::full_swing_time {times values supply start} {
+#
+# A cycle runs between mid-level rises and must also be no longer than
+# longest, so a single slow edge before the clock starts does not count.
+proc ::cartune::full_swing_time {times values supply start {longest Inf}} {
     set middle [expr {0.5 * $supply}]
     set edges [after_time [crossings $times $values $middle rise] $start]
     if {[llength $edges] < 4} {
@@ -170,7 +173,9 @@ proc ::cartune::full_swing_time {times values supply start} {
     # walk back from the last whole cycle to the first failing one
     set first -1
     for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
-        set good [expr {[lindex $cycleHigh $k] >= 0.9 * $supply && [lindex $cycleLow $k] <= 0.1 * $supply}]
+        set length [expr {[lindex $edges [expr {$k + 1}]] - [lindex $edges $k]}]
+        set good [expr {[lindex $cycleHigh $k] >= 0.9 * $supply && [lindex $cycleLow $k] <= 0.1 * $supply
+            && $length <= $longest}]
         if {!$good} break
         set first $k
     }
@@ -507,4 +512,51 @@ proc ::cartune::edge_offset {edgesA edgesB from to} {
         error "edge offset: no edge between $from and $to s"
     }
     return [expr {$total / $count}]
+}
+
+# Resample values taken at scattered phases (shares of a period) onto an even grid
+proc ::cartune::resample {phases values count} {
+    if {[llength $phases] != [llength $values] || [llength $phases] < 2} {
+        error "resample: need equal lists of at least two samples"
+    }
+    set pairs {}
+    foreach phase $phases value $values {
+        if {$phase < 0 || $phase >= 1} {
+            error "resample: phase $phase is outside one period"
+        }
+        lappend pairs [list $phase $value]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set last [expr {[llength $pairs] - 1}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {double($k) / $count}]
+        set after 0
+        while {$after <= $last && [lindex $pairs $after 0] < $x} {incr after}
+        set below [expr {$after == 0 ? $last : $after - 1}]
+        set above [expr {$after > $last ? 0 : $after}]
+        lassign [lindex $pairs $below] x0 v0
+        lassign [lindex $pairs $above] x1 v1
+        if {$x0 > $x} {set x0 [expr {$x0 - 1.0}]}
+        if {$x1 < $x} {set x1 [expr {$x1 + 1.0}]}
+        if {$x1 == $x0} {
+            lappend result $v0
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return $result
+}
+
+# Phase of an instant within its cycle, from the rising edges around it
+proc ::cartune::phase_of {edges instant} {
+    set previous ""
+    foreach edge $edges {
+        if {$edge > $instant} {
+            if {$previous eq ""} break
+            return [expr {($instant - $previous) / ($edge - $previous)}]
+        }
+        set previous $edge
+    }
+    error "phase: no edges around $instant s"
 }

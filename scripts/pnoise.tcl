@@ -6,11 +6,15 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 set target 500e6
 set offset 1e6
 set phaseCount 32
-set spacing 12
+
+# Injections are eight cycles apart, and each phase shift is read over the
+# four cycles before the next one, so the rail (time constant near 1.5 ns at
+# tt) has recovered for about five time constants.
+set spacing 8
 set window 4
 set chargeShare 0.01
 set holders {tap xring.n2 xring.n3 xring.n4 xring.n5 xring.vrail}
-set injectionStep 5p
+set injectionStep 10p
 set injectionTolerance 1e-4
 
 proc say {text} {
@@ -35,7 +39,7 @@ proc frequencies {points} {
             ".param vct_set=$vct band=$band" \
             ".ic v(xdut.tap)=0" \
             ".control" "save v(clk_out)" "set wr_singlescale" "set wr_vecnames" \
-            "tran 20p 40n 15n" "wrdata $name.txt v(clk_out)" ".endc"] \n]]
+            "tran 50p 40n 15n" "wrdata $name.txt v(clk_out)" ".endc"] \n]]
     }
     ::cartune::run_all $folder $decks [::cartune::jobs]
     set result {}
@@ -170,12 +174,20 @@ proc isf {node reference charge chargeMax} {
         lappend offsets [::cartune::edge_offset [dict get $edges plus] [dict get $edges minus] \
             [expr {$base - ($window + 0.5) * $period}] [expr {$base - 0.5 * $period}]]
     }
+    # each injection's own phase, from the edges of the two runs around it
     set gammas {}
+    set phases {}
+    set k 0
     foreach before [lrange $offsets 0 end-1] after [lrange $offsets 1 end] {
         set shift [expr {2.0 * acos(-1) * ($after - $before) / $period}]
         lappend gammas [::cartune::isf $shift [expr {2.0 * $charge}] $chargeMax]
+        set instant [expr {$start + (1 + $k * $spacing) * $period + $k * $period / $phaseCount + 10e-12}]
+        set phase [expr {0.5 * ([::cartune::phase_of [dict get $edges plus] $instant] \
+            + [::cartune::phase_of [dict get $edges minus] $instant])}]
+        lappend phases [expr {$phase - floor($phase)}]
+        incr k
     }
-    return $gammas
+    return [::cartune::resample $phases $gammas $phaseCount]
 }
 
 # Frozen-point noise with every ring node and the rail held

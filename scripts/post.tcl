@@ -61,7 +61,8 @@ proc post_startup {} {
     set times [::cartune::column $table time]
     set clock [::cartune::column $table v(clk_out)]
     set enable 200e-9
-    report t_full_swing_us [expr {[::cartune::full_swing_time $times $clock $vdd $enable] / 1e-6}]
+    set longest [expr {1.5 * $period}]
+    report t_full_swing_us [expr {[::cartune::full_swing_time $times $clock $vdd $enable $longest] / 1e-6}]
     set edges [::cartune::crossings $times $clock $middle rise]
     report t_settle_us [expr {[::cartune::settle_time $edges $period 0.02 $enable] / 1e-6}]
     report period_ref_ns [expr {$period / 1e-9}]

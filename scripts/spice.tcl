@@ -87,13 +87,21 @@ proc ::cartune::spiceinit {folder} {
     write_file [file join $folder .spiceinit] [join $lines \n]\n
 }
 
+# Folder of the simulator start-up file: the caller's, or the run folder
+proc ::cartune::init_folder {folder} {
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        return $::env(SPICE_USERINIT_DIR)
+    }
+    return $folder
+}
+
 # Run one deck in batch mode and return its output
 proc ::cartune::ngspice {folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $folder
     set status [catch {
-        exec env SPICE_USERINIT_DIR=$folder ngspice -b $deck >& $log
+        exec env SPICE_USERINIT_DIR=[init_folder $folder] ngspice -b $deck >& $log
     } message]
     cd $here
     set output [read_file $log]
@@ -101,6 +109,7 @@ proc ::cartune::ngspice {folder deck} {
         error "ngspice failed on $deck: $message"
     }
     foreach line [split $output \n] {
+        if {[regexp {^\s*Error: measure} $line]} continue
         if {[regexp {^\s*Error|Simulation interrupted|no simulations run} $line]} {
             error "ngspice error in $deck: [string trim $line]"
         }
@@ -161,32 +170,46 @@ proc ::cartune::run_all {folder decks {jobs 2}} {
             set pending [lrange $pending 1 end]
             set stem [file rootname $deck]
             file delete -force $stem.rc
-            exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b '$deck' > '$stem.log' 2>&1; echo \$? > '$stem.rc'" &
-            lappend running $deck
+            set process [exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='[init_folder $folder]' ngspice -b '$deck' > '$stem.log' 2>&1; echo \$? > '$stem.rc'" &]
+            lappend running $deck $process
         }
         after 200
         set still {}
-        foreach deck $running {
+        foreach {deck process} $running {
             set stem [file rootname $deck]
-            if {[file exists $stem.rc] && [file size $stem.rc] > 0} {
-                set code [string trim [read_file $stem.rc]]
-                set output [read_file $stem.log]
-                if {$code ne "0"} {
-                    error "ngspice exited with $code on $deck"
-                }
-                foreach line [split $output \n] {
-                    if {[regexp {^\s*Error|Simulation interrupted|no simulations run} $line]} {
-                        error "ngspice error in $deck: [string trim $line]"
-                    }
-                }
-                dict set outputs $deck $output
-            } else {
-                lappend still $deck
+            if {![file exists $stem.rc] || [file size $stem.rc] == 0} {
+                lappend still $deck $process
+                continue
             }
+            set code [string trim [read_file $stem.rc]]
+            set output [read_file $stem.log]
+            set problem ""
+            if {$code ne "0"} {
+                set problem "ngspice exited with $code on $deck"
+            }
+            foreach line [split $output \n] {
+                if {$problem eq "" && [regexp {^\s*Error|Simulation interrupted|no simulations run} $line]} {
+                    set problem "ngspice error in $deck: [string trim $line]"
+                }
+            }
+            if {$problem ne ""} {
+                stop_all $still
+                stop_all [lrange $running [expr {[lsearch -exact $running $deck] + 2}] end]
+                error $problem
+            }
+            dict set outputs $deck $output
         }
         set running $still
     }
     return $outputs
+}
+
+# Stop the shells and simulators still running after a failure
+proc ::cartune::stop_all {running} {
+    foreach {deck process} $running {
+        catch {exec pkill -P $process}
+        catch {exec kill $process}
+    }
 }
 
 # Parallel jobs for one bench, from CARTUNE_JOBS

@@ -10,7 +10,7 @@ proc band_deck {header netlist band controls} {
     append body ".ic v(xdut.tap)=0\n"
     append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
     foreach vct $controls {
-        append body "alterparam vct_set = $vct\nreset\ntran 5p 40n 15n\n"
+        append body "alterparam vct_set = $vct\nreset\ntran 50p 45n 15n\n"
         append body "wrdata [wave_name $band $vct] v(clk_out)\n"
     }
     append body ".endc"

@@ -70,6 +70,17 @@ test full-swing-growing "a growing wave reaches full swing once it passes 90 % a
     format %.2f [expr {[::cartune::full_swing_time $t $v 1.2 0.0] * 1e9}]
 } -result 18.00
 
+test full-swing-late-clock "one slow edge before the clock starts is not a cycle" -body {
+    # high from 1 ns, then a 500 MHz clock from 20 ns
+    lassign [wave 40e-9 10e-12 {
+        if {$t < 1e-9} {expr {0.0}} elseif {$t < 20e-9} {expr {1.2}} else {
+            expr {fmod($t - 20e-9, 2e-9) < 1e-9 ? 0.0 : 1.2}
+        }
+    }] t v
+    list [format %.2f [expr {[::cartune::full_swing_time $t $v 1.2 0.0] * 1e9}]] \
+        [format %.2f [expr {[::cartune::full_swing_time $t $v 1.2 0.0 3e-9] * 1e9}]]
+} -result {1.00 21.00}
+
 test full-swing-never "a wave stuck at half swing fails" -body {
     lassign [wave 20e-9 5e-12 {expr {0.6 + 0.3 * sin(2 * acos(-1) * 500e6 * $t)}}] t v
     ::cartune::full_swing_time $t $v 1.2 0.0
@@ -271,5 +282,26 @@ test noise-raw-missing "a missing raw file fails" -body {
 test noise-raw-table "a plain table is not a raw file" -body {
     ::cartune::read_noise_raw [file join [file dirname [file normalize [info script]]] cases wave_good.txt]
 } -returnCodes error -match glob -result {*not an ASCII raw file}
+
+test resample-grid "samples off the grid are joined by straight lines, across the wrap too" -body {
+    # phase 0 lies between 0.8 (0.4) and 1.05 (0.1), a fifth short of the latter
+    lmap v [::cartune::resample {0.05 0.3 0.55 0.8} {0.1 0.6 0.9 0.4} 4] {format %.3f $v}
+} -result {0.160 0.500 0.840 0.500}
+
+test resample-order "the order of the samples does not matter" -body {
+    lmap v [::cartune::resample {0.8 0.05 0.55 0.3} {0.4 0.1 0.9 0.6} 4] {format %.3f $v}
+} -result {0.160 0.500 0.840 0.500}
+
+test resample-outside "a phase of one period or more fails" -body {
+    ::cartune::resample {0.2 1.0} {1 2} 4
+} -returnCodes error -match glob -result {resample: phase 1.0 is outside*}
+
+test phase-within "an instant a quarter into a 2 ns cycle" -body {
+    format %.3f [::cartune::phase_of {1e-9 3e-9 5e-9} 3.5e-9]
+} -result 0.250
+
+test phase-no-edges "an instant before every edge fails" -body {
+    ::cartune::phase_of {1e-9 3e-9} 0.5e-9
+} -returnCodes error -match glob -result {phase: no edges*}
 
 cleanupTests
