@@ -16,7 +16,7 @@ vvct vct_src 0 {vct_set}
 
 .ic v(xdut.tap)=0
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(clk_out) i(vmacro) v(vdd_macro)
 

@@ -20,7 +20,7 @@ vvct vct_src 0 {vct_set}
 * start the ring off its balance point
 .ic v(xdut.tap)=0
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(clk_out) v(xdut.tap) i(vmacro)
 set wr_singlescale

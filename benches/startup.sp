@@ -16,7 +16,7 @@ vband1 band1_src 0 {vdd*bit1}
 vband2 band2_src 0 {vdd*bit2}
 vvct vct_src 0 {vct_set}
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(clk_out)
 set wr_singlescale

@@ -156,7 +156,7 @@ proc ::cartune::surroundings {} {
         "vband1 band1_src 0 {vdd*bit1}" \
         "vband2 band2_src 0 {vdd*bit2}" \
         "vvct vct_src 0 {vct_set}" \
-        ".option method=gear reltol=1e-3"] \n]
+        ".option method=gear reltol=1e-3 rshunt=1e12"] \n]
 }
 
 # Run decks as separate ngspice processes, a few at a time
