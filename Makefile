@@ -40,9 +40,6 @@ tune:
 	@$(RUN) check table $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
 	@$(RUN) table $(CONDITIONS)
-	@mkdir -p build/tune
-	@cp build/run/table_$(CORNER)_$(TEMP)C_$(VDD)V/tune.csv build/tune/tune_$(CORNER)_$(TEMP)C_$(VDD)V.csv
-	@echo "tune: table in build/tune/tune_$(CORNER)_$(TEMP)C_$(VDD)V.csv"
 
 # Measurement tests, then the sign-off run
 test: unit signoff

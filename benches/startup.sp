@@ -16,6 +16,11 @@ vband1 band1_src 0 {vdd*bit1}
 vband2 band2_src 0 {vdd*bit2}
 vvct vct_src 0 {vct_set}
 
+* start the reference ring off its balance point; a ring that starts from
+* balance kicks pcas through the cascode's gate capacitance, and the filter
+* takes microseconds to recover
+.ic v(xdut.tap)=0
+
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(clk_out)

@@ -63,9 +63,15 @@ proc post_startup {} {
     set enable 200e-9
     set longest [expr {1.5 * $period}]
     report t_full_swing_us [expr {[::cartune::full_swing_time $times $clock $vdd $enable $longest] / 1e-6}]
-    set edges [::cartune::crossings $times $clock $middle rise]
-    report t_settle_us [expr {[::cartune::settle_time $edges $period 0.02 $enable] / 1e-6}]
     report period_ref_ns [expr {$period / 1e-9}]
+
+    # a period that never settles leaves the figure out, so its row fails
+    set edges [::cartune::crossings $times $clock $middle rise]
+    if {[catch {::cartune::settle_time $edges $period 0.02 $enable} settle]} {
+        puts "post startup: $settle, so t_settle_us is not given"
+    } else {
+        report t_settle_us [expr {$settle / 1e-6}]
+    }
 }
 
 set bench [lindex $argv 0]

@@ -40,7 +40,7 @@ if {$checkOnly} {
 
 # Lay out the run folder as signoff would
 set root $::cartune::root
-set folder [file join $root build run "${bench}_${process}_${temp}C_${vdd}V"]
+set folder [file join $root build run "${bench}_${process}_${passive}_${temp}C_${vdd}V"]
 file delete -force $folder
 file mkdir $folder
 ::cartune::spiceinit $folder
@@ -71,6 +71,15 @@ if {[dict exists $commands $bench]} {
     if {$status} {
         puts stderr "cartune: $bench failed: $message"
         exit 1
+    }
+
+    # keep the tuning table where the user looks for it
+    if {$bench eq "table"} {
+        set tables [file join $root build tune]
+        file mkdir $tables
+        set target [file join $tables "tune_${process}_${passive}_${temp}C_${vdd}V.csv"]
+        file copy -force [file join $folder tune.csv] $target
+        puts "cartune: table written to $target"
     }
     exit 0
 }

@@ -9,6 +9,8 @@ Cause: the inverters' crowbar current pins the rail near VTn + |VTp|, and
 wider inverters hardly move it (36 um and 20 um still gave 0.726 V at tt).
 
 Status: not fixed. The binding row it threatens is `pushing`, which the
-`op500` bench measures at that corner with the real bias. Longer-channel
-inverter devices (lower VT in this kit) would lower the rail but also the
-varactor knee, so that change needs its own check.
+`op500` bench measures at that corner with the real bias: the first CI signoff
+run on the schematic gave 3.70 % there against the 4 % limit, the worst of the
+four corners. Longer-channel inverter devices (lower VT in this kit) would
+lower the rail but also the varactor knee, so that change needs its own
+check.
