@@ -4,14 +4,20 @@ namespace eval ::cartune {
     namespace export *
 }
 
-# Read a whitespace table with one header line of names
-proc ::cartune::read_table {path} {
+# Whole text of a file
+proc ::cartune::read_file {path} {
     if {![file readable $path]} {
-        error "table $path: missing or unreadable"
+        error "$path: missing or unreadable"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Read a whitespace table with one header line of names
+proc ::cartune::read_table {path} {
+    set text [read_file $path]
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {
         error "table $path: no data rows"
@@ -390,13 +396,7 @@ proc ::cartune::figures {text} {
 # the output is a 1 ohm current sense. ngspice gives each generator as a
 # root density, and lists a device's total under its bare name.
 proc ::cartune::read_noise_raw {path} {
-    if {![file readable $path]} {
-        error "noise file $path: missing or unreadable"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set lines [split $text \n]
+    set lines [split [read_file $path] \n]
     set variables [lsearch -exact $lines "Variables:"]
     set values [lsearch -exact $lines "Values:"]
     if {$variables < 0 || $values < 0 || $values < $variables} {

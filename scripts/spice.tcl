@@ -1,5 +1,7 @@
 # ngspice runs for the cartune benches
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval ::cartune {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
     variable processes {tt ss ff sf fs}
@@ -62,16 +64,6 @@ proc ::cartune::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc ::cartune::read_file {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Simulator start-up file: device models and the include search path
