@@ -35,7 +35,39 @@ The SPICE order is `vdd vss en band0 band1 band2 vct clk_out` (spice/cartune.spi
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the CI signoff run (`signoff run signoff/cartune.toml`)
+on the schematics, with estimated wire loads on the ring nodes, at the four
+locked corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
+ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C,
+bcs passives). No layout is extracted yet, so the rows that the specification
+sets on the extracted core are met on the schematic only. The phase noise is
+an estimate (see below). signoff ends in SIGNOFF OPEN, because the model row
+and the parts listed in `signoff/pending` are not built yet.
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.275 V | 0.275 (tt) to 0.334 (ss_cold) V | met |
+| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.248 to 0.369 V | 0.248 V (tt sample 9) | met |
+| Fine tuning span, worst band | at least 10 % | 16.06 % | 15.00 % (ss_cold) | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 10.84 % | 10.13 % (ss_cold) | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -101.9 dBc/Hz | -101.6 dBc/Hz (ss_cold) | met |
+| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.827 % | 3.721 % (ss_cold_bcs) | met |
+| Full swing after enable | at most 2 us | 0.181 us | 0.367 us (ss_cold) | met |
+| Macro power at 500 MHz, tt | at most 0.8 mW | 0.643 mW | 0.643 mW (tt) | met |
+| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 484.1 MHz | 484.1 MHz (tt) | met |
+| Output swing at the load | at least 90 % of vdd | 102.9 % | 101.8 % (ff_hot) | met |
+| Bias settling after a supply ramp | at most 2 us | 0.405 us | 0.560 us (ss_cold) | met |
+| Supply current with en low (own row) | at most 5 uA | 0.031 uA | 1.472 uA (ff_hot) | met |
+| Period within 2 % after enable (own row) | at most 2 us | 0.302 us | 0.532 us (ss_cold) | met |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -101.9 dBc/Hz | -101.9 dBc/Hz (tt) | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -157.8 dBc/Hz | -157.8 dBc/Hz (tt) | met (stretch) |
+| Model frequency error against the transistors, tt | at most 3 % | | | not measured: the model is not built yet (pending) |
+
+At typical the search in `op500` finds 500 MHz in band 2 at `vct` 0.275 V,
+where the macro draws 0.643 mW. The phase-noise estimate at tt splits into
+-106.0 dBc/Hz from the ring devices, -105.1 dBc/Hz from the current source and
+-110.5 dBc/Hz from the bias and its filters, with a tuning gain of 317 MHz/V.
+The varactor knee is 0.45 V or higher at every corner.
 
 ## Getting started
 

@@ -1,0 +1,17 @@
+# Benches: a 60 ns whole-macro run takes longer than budgeted
+
+The plan budgets 5 s of one thread for a 60 ns transient of the whole macro.
+On an idle machine the `sim` deck's circuit takes 6.7 s of analysis for 60 ns
+at a 25 ps step (2417 time points) and 5.3 s at a 50 ps step (1462 points),
+measured with ngspice's `rusage` at tt.
+
+Cause: the macro and its bench hold about 190 PSP transistors, and the
+matrix load (the OSDI device evaluation) takes over 90 % of the run time, about
+3.5 us per device and iteration. The bias alone has 81 devices, most of them
+in its start-up driver and timers.
+
+Status: not fixed. CI still runs in about 22 minutes on 8 cores because the
+frequency benches (`op500`, `tune`, the `pnoise` search) use a 50 ps step,
+which moves the frequency by about 0.2 % against a 25 ps step. Fewer devices
+in the bias's start-up path, or a shorter search in `op500`, would recover the
+budget.
