@@ -3,7 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-set target 500e6
 set offset 1e6
 set phaseCount 32
 
@@ -51,39 +50,22 @@ proc frequencies {points} {
     return $result
 }
 
-# Band nearest the target at 0.3 V, then vct by bisection
+# Band and vct for 500 MHz, found by the op500 deck's own search
 proc search {} {
-    global target
-    set points {}
-    for {set band 0} {$band < 8} {incr band} {
-        lappend points band$band $band 0.3
-    }
-    set sweep [frequencies $points]
-    set best ""
-    for {set band 0} {$band < 8} {incr band} {
-        set error [expr {abs([dict get $sweep band$band] - $target)}]
-        if {$best eq "" || $error < $bestError} {
-            set best $band
-            set bestError $error
+    global header netlist folder
+    set path [file join $folder search.sp]
+    ::cartune::write_file $path [::cartune::compose "cartune search for 500 MHz" \
+        $header $netlist [::cartune::deck_body op500]]
+    set figures [::cartune::figures [::cartune::ngspice $folder $path]]
+    foreach name {band_500 vct_500_v f_500_mhz} {
+        if {![dict exists $figures $name]} {
+            error "search: the op500 deck printed no $name"
         }
     }
-    say [format "band %d is nearest at 0.3 V (%.2f MHz)" $best [expr {[dict get $sweep band$best] / 1e6}]]
-
-    set ends [frequencies [list low $best 0.0 high $best 0.8]]
-    if {[dict get $ends low] > $target || [dict get $ends high] < $target} {
-        error [format "500 MHz is out of reach in band %d (%.1f to %.1f MHz)" $best \
-            [expr {[dict get $ends low] / 1e6}] [expr {[dict get $ends high] / 1e6}]]
-    }
-    set low 0.0
-    set high 0.8
-    for {set step 0} {$step < 14} {incr step} {
-        set vct [expr {0.5 * ($low + $high)}]
-        set frequency [dict get [frequencies [list step$step $best $vct]] step$step]
-        if {abs($frequency - $target) < 1e-3 * $target} break
-        if {$frequency < $target} {set low $vct} else {set high $vct}
-    }
-    say [format "vct %.4f V gives %.3f MHz" $vct [expr {$frequency / 1e6}]]
-    return [list $best $vct]
+    set band [expr {round([dict get $figures band_500])}]
+    set vct [dict get $figures vct_500_v]
+    say [format "op500 search: band %d, vct %.4f V, %.3f MHz" $band $vct [dict get $figures f_500_mhz]]
+    return [list $band $vct]
 }
 
 # One period of every held node from an undisturbed run
@@ -234,7 +216,7 @@ proc path_of {device holdersTouched} {
 }
 
 proc main {} {
-    global header netlist folder vdd target offset phaseCount holders chargeShare
+    global header netlist folder vdd offset phaseCount holders chargeShare
     lassign [::cartune::run_files] header netlist folder vdd
     say "estimate from the impulse sensitivity function and frozen-point .noise, not a periodic noise analysis"
 

@@ -85,17 +85,15 @@ if {[dict exists $commands $bench]} {
 }
 
 # Decks run with the corner header and the schematic cells
-set text [::cartune::read_file [file join $root benches $bench.sp]]
-set lines [split $text \n]
-set body [join [lrange $lines 1 end] \n]
-regsub {\n\.end\s*$} $body "" body
+set title [lindex [split [::cartune::read_file [file join $root benches $bench.sp]] \n] 0]
+set body [::cartune::deck_body $bench]
 set overrides [dict create]
 if {[regexp {\.param[^\n]*vct_set} $body]} {
     dict set overrides vct_set $vct
     dict set overrides band $band
 }
 set deck [file join $folder $bench.sp]
-::cartune::write_file $deck [::cartune::compose [lindex $lines 0] $header $netlist $body $overrides]
+::cartune::write_file $deck [::cartune::compose $title $header $netlist $body $overrides]
 if {[catch {
     set output [::cartune::ngspice $folder $deck]
 } message]} {

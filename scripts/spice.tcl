@@ -109,6 +109,36 @@ proc ::cartune::ngspice {folder deck} {
     return $output
 }
 
+# Absolute path of a file that a deck includes
+proc ::cartune::resolve_include {file} {
+    variable root
+    if {[file pathtype $file] eq "absolute"} {
+        return $file
+    }
+    set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice
+    foreach folder [list $root $cells] {
+        if {[file exists [file join $folder $file]]} {
+            return [file join $folder $file]
+        }
+    }
+    error "include $file: not found in the project or the standard cells"
+}
+
+# Body of a project deck, without its title and end, with absolute includes
+proc ::cartune::deck_body {bench} {
+    variable root
+    set lines [split [read_file [file join $root benches $bench.sp]] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.end\s*$} $line]} continue
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> file]} {
+            set line ".include [resolve_include $file]"
+        }
+        lappend body $line
+    }
+    return [join $body \n]
+}
+
 # Deck text: title, header, cells, body, then parameter overrides
 proc ::cartune::compose {title header netlist body {overrides {}}} {
     set text "$title\n.include $header\n.include $netlist\n$body\n"
