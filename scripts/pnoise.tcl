@@ -14,7 +14,6 @@ set window 4
 set chargeShare 0.01
 set holders {tap xring.n2 xring.n3 xring.n4 xring.n5 xring.vrail}
 set injectionStep 10p
-set injectionTolerance 1e-4
 
 proc say {text} {
     puts "pnoise: $text"
@@ -112,7 +111,7 @@ proc reference {band vct} {
 
 # Decks that inject +charge and -charge into one node at every phase
 proc injection_decks {band vct node reference charge} {
-    global phaseCount spacing injectionStep injectionTolerance
+    global phaseCount spacing injectionStep
     set period [dict get $reference period]
     set start [dict get $reference start]
     set stop [expr {$start + (2 + $phaseCount * $spacing) * $period}]
@@ -129,7 +128,6 @@ proc injection_decks {band vct node reference charge} {
             ".param vct_set=$vct band=$band" \
             ".ic v(xdut.tap)=0" \
             "iinject 0 xdut.$node pwl([join $points])" \
-            ".option reltol=$injectionTolerance" \
             ".control" "save v(xdut.tap)" "set wr_singlescale" "set wr_vecnames" \
             "tran $injectionStep [format %.6e $stop] 30n" "wrdata isf_${node}_$sign.txt v(xdut.tap)" ".endc"] \n]]
     }
