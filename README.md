@@ -50,7 +50,7 @@ and the parts listed in `signoff/pending` are not built yet.
 | Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.248 to 0.369 V | 0.248 V (tt sample 9) | met |
 | Fine tuning span, worst band | at least 10 % | 16.06 % | 15.00 % (ss_cold) | met |
 | Overlap of adjacent bands, worst pair | at least 2 % | 10.84 % | 10.13 % (ss_cold) | met |
-| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -101.9 dBc/Hz | -101.6 dBc/Hz (ss_cold) | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -101.5 dBc/Hz | -101.5 dBc/Hz (tt) | met |
 | Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.827 % | 3.721 % (ss_cold_bcs) | met |
 | Full swing after enable | at most 2 us | 0.181 us | 0.367 us (ss_cold) | met |
 | Macro power at 500 MHz, tt | at most 0.8 mW | 0.643 mW | 0.643 mW (tt) | met |
@@ -59,14 +59,14 @@ and the parts listed in `signoff/pending` are not built yet.
 | Bias settling after a supply ramp | at most 2 us | 0.405 us | 0.560 us (ss_cold) | met |
 | Supply current with en low (own row) | at most 5 uA | 0.031 uA | 1.472 uA (ff_hot) | met |
 | Period within 2 % after enable (own row) | at most 2 us | 0.302 us | 0.532 us (ss_cold) | met |
-| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -101.9 dBc/Hz | -101.9 dBc/Hz (tt) | met (stretch) |
-| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -157.8 dBc/Hz | -157.8 dBc/Hz (tt) | met (stretch) |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -101.5 dBc/Hz | -101.5 dBc/Hz (tt) | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -157.4 dBc/Hz | -157.4 dBc/Hz (tt) | met (stretch) |
 | Model frequency error against the transistors, tt | at most 3 % | | | not measured: the model is not built yet (pending) |
 
 At typical the search in `op500` finds 500 MHz in band 2 at `vct` 0.275 V,
 where the macro draws 0.643 mW. The phase-noise estimate at tt splits into
--106.0 dBc/Hz from the ring devices, -105.1 dBc/Hz from the current source and
--110.5 dBc/Hz from the bias and its filters, with a tuning gain of 317 MHz/V.
+-105.1 dBc/Hz from the ring devices, -105.1 dBc/Hz from the current source and
+-110.5 dBc/Hz from the bias and its filters, with a tuning gain of 322 MHz/V.
 The varactor knee is 0.45 V or higher at every corner.
 
 ## Getting started

@@ -15,4 +15,6 @@ minus runs around it (their mean), and the ISF is resampled from those phases
 onto the even grid of the noise instants. With that, the faster settings
 (10 ps step, injections eight cycles apart) give -101.9 dBc/Hz in total
 against -101.5 from the slow settings without the correction, and the bench
-takes about a quarter of the time.
+takes about a quarter of the time. The injection decks later went back to the
+common reltol of 1e-3 (see the note on cold-corner operating points), which
+gives -101.5 dBc/Hz at tt in the CI signoff run.
