@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in
-it, each working concrete failing cases through it. The table keeps every
-finding with its fix and the run that covers it. A second reading of the plan
-added the cases R9 to R11, and R12 came from the first phase-noise run of the
-whole macro, which changed the bias block. Status is as of the last CI signoff run.
+Before design work, the architecture was checked against concrete failing
+cases: headroom, range, stability and start-up at the worst corner, and the
+budgets recomputed. The table keeps every finding with its fix and the run
+that covers it. Rows R9 to R11 come from a second reading of the
+architecture, and R12 from the first phase-noise run of the whole macro,
+which changed the bias block. Status is as of the last CI signoff run.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Benches: a 60 ns whole-macro run takes longer than budgeted
 
-The plan budgets 5 s of one thread for a 60 ns transient of the whole macro.
+The architecture budgets 5 s of one thread for a 60 ns transient of the whole macro.
 On an idle machine the `sim` deck's circuit takes 6.7 s of analysis for 60 ns
 at a 25 ps step (2417 time points) and 5.3 s at a 50 ps step (1462 points),
 measured with ngspice's `rusage` at tt.

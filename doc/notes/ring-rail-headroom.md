@@ -2,7 +2,7 @@
 
 At ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) the bias delivers about
 1.2 times its typical current, and the ring's rail settles at 0.831 to 0.837 V
-in the block bench. The plan budgets 0.80 V at most there, so the cascode pair
+in the block bench. The architecture budgets 0.80 V at most there, so the cascode pair
 keeps about 0.25 V instead of 0.28 V.
 
 Cause: the inverters' crowbar current pins the rail near VTn + |VTp|, and
