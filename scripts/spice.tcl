@@ -46,6 +46,9 @@ proc ::cartune::header {process temp vdd passive} {
     set resistor [dict get {typ res_typ bcs res_bcs wcs res_wcs} $passive]
     set capacitor [dict get {typ cap_typ bcs cap_bcs wcs cap_wcs} $passive]
     set bipolar [dict get {typ hbt_typ bcs hbt_bcs wcs hbt_wcs} $passive]
+
+    # the kit's diode corners cover only tt, ss and ff; the macro has no diode
+    set diode [dict get {tt dio_tt ss dio_ss ff dio_ff sf dio_tt fs dio_tt} $process]
     return [join [list \
         "* $process, $vdd V, $temp C, $passive passives" \
         ".lib $models/cornerMOSlv.lib mos_$process" \
@@ -53,7 +56,7 @@ proc ::cartune::header {process temp vdd passive} {
         ".lib $models/cornerRES.lib $resistor" \
         ".lib $models/cornerCAP.lib $capacitor" \
         ".lib $models/cornerHBT.lib $bipolar" \
-        ".lib $models/cornerDIO.lib dio_$process" \
+        ".lib $models/cornerDIO.lib $diode" \
         ".option seed=1" \
         ".temp $temp" \
         ".param vdd=$vdd"] \n]\n
