@@ -560,3 +560,25 @@ proc ::cartune::phase_of {edges instant} {
     }
     error "phase: no edges around $instant s"
 }
+
+# Mean of phases (shares of a period) taken on the circle, in [0, 1)
+proc ::cartune::phase_mean {phases} {
+    if {[llength $phases] == 0} {
+        error "phase mean: empty list"
+    }
+    set pi2 [expr {2.0 * acos(-1)}]
+    set x 0.0
+    set y 0.0
+    foreach phase $phases {
+        set x [expr {$x + cos($pi2 * $phase)}]
+        set y [expr {$y + sin($pi2 * $phase)}]
+    }
+    if {hypot($x, $y) < 1e-9 * [llength $phases]} {
+        error "phase mean: the phases cancel, so they have no mean"
+    }
+    set mean [expr {atan2($y, $x) / $pi2}]
+    set mean [expr {$mean - floor($mean)}]
+
+    # a tiny negative angle wraps to exactly 1.0 in floating point
+    return [expr {$mean >= 1.0 ? 0.0 : $mean}]
+}

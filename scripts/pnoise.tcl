@@ -162,9 +162,10 @@ proc isf {node reference charge chargeMax} {
         set shift [expr {2.0 * acos(-1) * ($after - $before) / $period}]
         lappend gammas [::cartune::isf $shift [expr {2.0 * $charge}] $chargeMax]
         set instant [expr {$start + (1 + $k * $spacing) * $period + $k * $period / $phaseCount + 10e-12}]
-        set phase [expr {0.5 * ([::cartune::phase_of [dict get $edges plus] $instant] \
-            + [::cartune::phase_of [dict get $edges minus] $instant])}]
-        lappend phases [expr {$phase - floor($phase)}]
+        # average on the circle, because the two runs can straddle an edge
+        lappend phases [::cartune::phase_mean [list \
+            [::cartune::phase_of [dict get $edges plus] $instant] \
+            [::cartune::phase_of [dict get $edges minus] $instant]]]
         incr k
     }
     return [::cartune::resample $phases $gammas $phaseCount]

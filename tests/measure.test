@@ -304,4 +304,36 @@ test phase-no-edges "an instant before every edge fails" -body {
     ::cartune::phase_of {1e-9 3e-9} 0.5e-9
 } -returnCodes error -match glob -result {phase: no edges*}
 
+test phase-mean-plain "two phases away from the wrap give their plain mean" -body {
+    format %.3f [::cartune::phase_mean {0.2 0.3}]
+} -result 0.250
+
+test phase-mean-wrap "phases 0.01 and 0.99 average to 0, not 0.5" -body {
+    set mean [::cartune::phase_mean {0.01 0.99}]
+    expr {min($mean, 1.0 - $mean) < 1e-9}
+} -result 1
+
+test phase-mean-wrap-unequal "phases 0.98 and 0.04 average to 0.01, in either order" -body {
+    list [format %.4f [::cartune::phase_mean {0.98 0.04}]] [format %.4f [::cartune::phase_mean {0.04 0.98}]]
+} -result {0.0100 0.0100}
+
+test phase-mean-straddle "an injection 5 ps after an edge in one run and 5 ps before it in the other" -body {
+    # plus run edges at 1, 3, 5 ns; the minus run is 10 ps later, so the
+    # instant at 3.005 ns sits just after an edge in one run and just before
+    # one in the other
+    set instant 3.005e-9
+    set plus [::cartune::phase_of {1e-9 3e-9 5e-9} $instant]
+    set minus [::cartune::phase_of {1.01e-9 3.01e-9 5.01e-9} $instant]
+    set mean [::cartune::phase_mean [list $plus $minus]]
+    list [format %.4f $plus] [format %.4f $minus] [expr {min($mean, 1.0 - $mean) < 1e-6}]
+} -result {0.0025 0.9975 1}
+
+test phase-mean-opposite "phases half a period apart have no mean" -body {
+    ::cartune::phase_mean {0.0 0.5}
+} -returnCodes error -match glob -result {phase mean: the phases cancel*}
+
+test phase-mean-empty "no phases fail" -body {
+    ::cartune::phase_mean {}
+} -returnCodes error -match glob -result {phase mean: empty*}
+
 cleanupTests
