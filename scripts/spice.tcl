@@ -185,7 +185,7 @@ proc ::cartune::surroundings {} {
 }
 
 # Run decks as separate ngspice processes, a few at a time
-proc ::cartune::run_all {folder decks {jobs 2}} {
+proc ::cartune::run_all {folder decks {jobs 2} {progress {}}} {
     set pending $decks
     set running {}
     set outputs {}
@@ -223,6 +223,9 @@ proc ::cartune::run_all {folder decks {jobs 2}} {
                 error $problem
             }
             dict set outputs $deck $output
+            if {[llength $progress]} {
+                {*}$progress $deck [dict size $outputs] [llength $decks]
+            }
         }
         set running $still
     }
@@ -237,10 +240,17 @@ proc ::cartune::stop_all {running} {
     }
 }
 
-# Parallel jobs for one bench, from CARTUNE_JOBS
+# Parallel jobs for one bench: CARTUNE_JOBS, or else one for each core
 proc ::cartune::jobs {} {
-    if {[info exists ::env(CARTUNE_JOBS)] && [string is integer -strict $::env(CARTUNE_JOBS)] && $::env(CARTUNE_JOBS) > 0} {
-        return $::env(CARTUNE_JOBS)
+    if {[info exists ::env(CARTUNE_JOBS)]} {
+        set jobs $::env(CARTUNE_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "CARTUNE_JOBS '$jobs' is not a positive whole number"
+        }
+        return $jobs
     }
-    return 2
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        error "cannot count the cores (nproc failed): set CARTUNE_JOBS"
+    }
+    return $cores
 }

@@ -3,34 +3,47 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-# Deck that sweeps vct in one band
-proc band_deck {header netlist band controls} {
+# Deck for one band and vct point
+proc point_deck {header netlist band vct} {
     set body [::cartune::surroundings]
-    append body "\n.param vct_set=[lindex $controls 0] band=$band\n"
+    append body "\n.param vct_set=$vct band=$band\n"
     append body ".ic v(xdut.tap)=0\n"
     append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
-    foreach vct $controls {
-        append body "alterparam vct_set = $vct\nreset\ntran 50p 45n 15n\n"
-        append body "wrdata [wave_name $band $vct] v(clk_out)\n"
-    }
-    append body ".endc"
-    return [::cartune::compose "cartune tuning sweep, band $band" $header $netlist $body]
+    append body "tran 50p 45n 15n\nwrdata [wave_name $band $vct] v(clk_out)\n.endc"
+    return [::cartune::compose "cartune tuning point, band $band, vct $vct V" $header $netlist $body]
 }
 
 proc wave_name {band vct} {
     return [format "tune_b%d_v%03d.txt" $band [expr {round($vct * 100)}]]
 }
 
+# Report each band once all its points are done
+proc point_done {deck done total} {
+    global remaining
+    regexp {tune_b(\d+)_v\d+\.sp$} $deck -> band
+    dict incr remaining $band -1
+    if {[dict get $remaining $band] == 0} {
+        puts "tune: band $band swept ($done of $total points)"
+        flush stdout
+    }
+}
+
 # Sweep every band and measure each point
 proc sweep {folder header netlist controls vdd} {
+    global remaining
     set decks {}
+    set remaining {}
     for {set band 0} {$band < 8} {incr band} {
-        set deck [file join $folder tune_band$band.sp]
-        ::cartune::write_file $deck [band_deck $header $netlist $band $controls]
-        lappend decks $deck
+        foreach vct $controls {
+            set deck [file join $folder [file rootname [wave_name $band $vct]].sp]
+            ::cartune::write_file $deck [point_deck $header $netlist $band $vct]
+            lappend decks $deck
+        }
+        dict set remaining $band [llength $controls]
     }
-    puts "tune: [llength $decks] bands x [llength $controls] vct points, [::cartune::jobs] at a time"
-    ::cartune::run_all $folder $decks [::cartune::jobs]
+    puts "tune: 8 bands x [llength $controls] vct points, [::cartune::jobs] points at a time"
+    flush stdout
+    ::cartune::run_all $folder $decks [::cartune::jobs] point_done
 
     set table {}
     for {set band 0} {$band < 8} {incr band} {
