@@ -1,0 +1,18 @@
+# cartune_ring device sizes
+
+# MOS sizes, by role in the ring
+array set size {
+    inv_n     {w=24u l=0.2u ng=6}
+    inv_p     {w=24u l=0.13u ng=6}
+    fine      {w=3u l=2u ng=1}
+    unit      {w=1.5u l=2u ng=1}
+    src       {w=250u l=1u ng=50}
+    cas       {w=250u l=0.3u ng=50}
+    pulldown  {w=1u l=0.13u ng=1}
+    logic_n   {w=1u l=0.13u ng=1}
+    logic_p   {w=2u l=0.13u ng=1}
+    load_n    {w=1u l=0.13u ng=1}
+    load_p    {w=2u l=0.13u ng=1}
+}
+set load_cap {w=5u l=5u}
+set load_res {w=0.5u l=40u}
