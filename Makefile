@@ -1,5 +1,7 @@
 # cartune ring VCO macro
 
+SHELL := /bin/bash
+
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.2
@@ -8,16 +10,19 @@ BAND ?= 3
 PASSIVES ?=
 
 PDK ?= ihp-sg13g2
-export PDK
+PYTHON_EXE ?= python3
+export PDK PYTHON_EXE
 
 CELLS := cartune_bias cartune_ring cartune_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RUN = tclsh scripts/run.tcl
+LAYOUT := build/layout/cartune_ring.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONDITIONS = $(CORNER) $(TEMP) $(VDD) "$(PASSIVES)" $(VCT) $(BAND)
 
-.PHONY: all netlist sim op500 startup bias_start ring_osc buf_drive tune pnoise \
-	test unit signoff layout pex model clean
+.PHONY: all netlist sim op500 startup startup_short bias_start ring_osc buf_drive tune pnoise \
+	test unit signoff gds layout pex model clean
 
 all: netlist
 
@@ -31,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; exit 1; }
 
 # Benches by hand, at the conditions given on the command line
-sim op500 startup bias_start ring_osc buf_drive pnoise:
+sim op500 startup startup_short bias_start ring_osc buf_drive pnoise:
 	@$(RUN) check $@ $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
 	@$(RUN) $@ $(CONDITIONS)
@@ -45,17 +50,34 @@ tune:
 test: unit signoff
 
 unit:
-	tclsh tests/all.tcl
+	@mkdir -p build
+	@set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/unit.log
 
-signoff: netlist
+signoff: netlist gds
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-layout pex:
-	@echo "$@: the drawn ring core is not built yet (listed in signoff/pending)"; exit 1
+# Ring core layout from its Magic script, then the kit's DRC through signoff
+gds: $(LAYOUT)
+
+$(LAYOUT): layout/ring.tcl layout/rhigh_marks.py xschem/ring_sizes.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1 \
+		|| { tail -n 20 build/layout/ring.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -n 20 build/layout/ring.log; exit 1; }
+
+layout: netlist gds
+	signoff run signoff/ring.toml --only drc
+	tclsh layout/rules.tcl $(LAYOUT) cartune_ring
+
+# LVS and extraction through signoff, then tune and pnoise on the extracted ring
+pex: netlist gds
+	signoff run signoff/ring.toml --only lvs
+	signoff extract signoff/ring.toml cartune_ring
+	@$(MAKE) --no-print-directory tune pnoise
 
 model:
 	@echo "model: the SystemVerilog model is not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,712 @@
+# cartune_ring layout
+
+set layout_dir [file dirname [file normalize [info script]]]
+set root [file dirname $layout_dir]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+source [file join $root xschem ring_sizes.tcl]
+
+# Read sizes
+proc size_dict {text} {
+    set result [dict create]
+    foreach item $text {
+        lassign [split $item =] key value
+        dict set result $key [string trimright $value u]
+    }
+    if {![dict exists $result ng]} {dict set result ng 1}
+    return $result
+}
+
+foreach role [array names size] {
+    set dev($role) [size_dict $size($role)]
+}
+set cap_size [size_dict $load_cap]
+set res_size [size_dict $load_res]
+
+# Draw rectangles and bars in microns
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc hbar {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vbar {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias between two metal levels
+proc vias {x y from to} {
+    set metals {- metal1 metal2 metal3 metal4 metal5 metal6}
+    for {set level $from} {$level < $to} {incr level} {
+        set lower [lindex $metals $level]
+        set upper [lindex $metals [expr {$level + 1}]]
+        if {$level == 5} {
+            pad $lower $x $y 0.31
+            pad $upper $x $y 0.82
+            pad via5 $x $y 0.31
+        } elseif {$level == 1} {
+            # A column-wide landing keeps metal1 clear of the next column
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+            pad metal2 $x $y 0.2
+            pad via1 $x $y 0.1
+        } else {
+            # Keep each landing pad above the minimum metal area
+            pad $lower $x $y 0.2
+            pad $upper $x $y 0.2
+            pad via$level $x $y 0.1
+        }
+    }
+}
+
+# Draw a substrate or well tie strip with a metal1 rail on top
+proc tie {kind x1 x2 y1 y2} {
+    if {$kind eq "p"} {
+        set diff psd
+        set cont psc
+    } else {
+        set diff nsd
+        set cont nsc
+    }
+    rect $diff $x1 $y1 $x2 $y2
+    set ymid [expr {($y1 + $y2) / 2.0}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$ymid - 0.08}] [expr {$x2 - 0.07}] [expr {$ymid + 0.08}]
+    rect metal1 [expr {$x1 + 0.02}] $y1 [expr {$x2 - 0.02}] $y2
+}
+
+proc label_port {name layer x y} {
+    global port_index
+    incr port_index
+    box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
+    label $name c $layer
+    port make $port_index
+}
+
+# Place a kit MOS by its diffusion corner
+# The generated cell is made once per size. Its contact columns, gates and gate
+# contact row come back in a dict so that the wiring can follow any size change.
+proc mos {kind x0 y0 finger_w l nf {gate top}} {
+    global mos_cache
+    set finger_w [snap $finger_w]
+    set key "$kind $finger_w $l $nf $gate"
+    if {![info exists mos_cache($key)]} {
+        set topc [expr {$gate eq "top"}]
+        set botc [expr {$gate eq "bottom"}]
+        set params [dict create w $finger_w l $l nf $nf m 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 doports 1 topc $topc botc $botc \
+            full_metal 1 gate_ring 0 conn_gates 0]
+        set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] $params]
+        catch {set params [sg13g2::sg13_lv_${kind}_check $params]}
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$params]
+        load $cell
+        set suffix [expr {$nf > 1 ? "0" : ""}]
+        findlabel D$suffix
+        set diff_y [lindex [box values] 1]
+        if {$gate eq "none"} {
+            set gate_y [expr {$diff_y + $finger_w / 2.0 + 0.22}]
+        } else {
+            findlabel G$suffix
+            set gate_y [lindex [box values] 1]
+        }
+        load cartune_ring
+        set mos_cache($key) [list $cell $diff_y $gate_y]
+    }
+    lassign $mos_cache($key) cell diff_y gate_y
+    set pitch [expr {$l + 0.38}]
+    set width [expr {$nf * $pitch + 0.30}]
+    set origin_x [expr {$x0 + $width / 2.0}]
+    set origin_y [expr {$y0 + $finger_w / 2.0 - $diff_y}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $origin_x] [snap $origin_y]
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {$origin_x + ($i - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$origin_x + ($i + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return [dict create columns $columns gates $gates x0 $x0 x1 [expr {$x0 + $width}] \
+        y0 $y0 y1 [expr {$y0 + $finger_w}] gy [expr {$origin_y + $gate_y}] width $width]
+}
+
+proc mos_width {l nf} {
+    return [expr {$nf * ($l + 0.38) + 0.30}]
+}
+
+# Reach rails and gate bars from device terminals
+proc column_to {device index y} {
+    set x [lindex [dict get $device columns] $index]
+    if {$y < [dict get $device y0]} {
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[dict get $device y0] + 0.2}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {[dict get $device y1] - 0.2}] [expr {$x + 0.13}] $y
+    }
+}
+
+proc gate_bar {device x_from x_to} {
+    set gates [dict get $device gates]
+    set gy [dict get $device gy]
+    set left [expr {min([lindex $gates 0] - 0.13, $x_from)}]
+    set right [expr {max([lindex $gates end] + 0.13, $x_to)}]
+    hbar metal1 $left $right $gy 0.16
+}
+
+proc columns_of {device parity} {
+    set result {}
+    set i 0
+    foreach x [dict get $device columns] {
+        if {$i % 2 == $parity} {lappend result $i}
+        incr i
+    }
+    return $result
+}
+
+# Start the cell
+puts "ring: loading sizes"
+catch {cellname delete cartune_ring}
+cellname create cartune_ring
+load cartune_ring
+set port_index 0
+
+# Size the stage tile
+# Varactor rows from the bottom up, with the side of their poly strip. Facing
+# strips of a pair of rows merge into one, so the node carries three strips.
+set groups {
+    {bk2 unit 2 top}
+    {bk2 unit 2 bottom}
+    {bk1 unit 2 top}
+    {bk0 unit 1 bottom}
+    {vct fine 2 top}
+}
+
+set x_out 0.6
+set x_dev 1.3
+set widest 0
+foreach group $groups {
+    lassign $group net role count
+    set nf [expr {$count * [dict get $dev($role) ng]}]
+    set widest [expr {max($widest, [mos_width [dict get $dev($role) l] $nf])}]
+}
+foreach role {inv_n inv_p} {
+    set widest [expr {max($widest, [mos_width [dict get $dev($role) l] [dict get $dev($role) ng]])}]
+}
+set cap_plate [expr {[dict get $cap_size w] + 1.2}]
+# Leave the TopMetal1 space (1.64 um) between a plate and the next riser pad
+set widest [expr {max($widest, $cap_plate + 0.8)}]
+set pitch [snap [expr {$x_dev + $widest + 0.7}]]
+set tile_count 7
+set row_right [expr {$tile_count * $pitch}]
+set stage_at {0 1 5 2 4 3 0}
+puts "ring: tile pitch $pitch um"
+
+# Stack the ring rows
+set rail_h 0.6
+set y 0.0
+set rail_y(r0) $y
+set y [expr {$y + $rail_h + 0.6}]
+set row 0
+set strips {}
+foreach group $groups {
+    lassign $group net role count side
+    set w [expr {[dict get $dev($role) w] / [dict get $dev($role) ng]}]
+    if {$side eq "bottom"} {
+        set y [expr {$y - 0.6 + 0.46}]
+        lappend strips [expr {$y - 0.23}]
+    }
+    set row_y($row) $y
+    lappend strap_y($net) [expr {$y + $w / 2.0}]
+    set y [expr {$y + $w}]
+    if {$side eq "top"} {
+        lappend strips [expr {$y + 0.23}]
+    }
+    set y [expr {$y + 0.6}]
+    incr row
+}
+set strips [lsort -real -unique $strips]
+set rail_y(r1) [expr {$y + 0.27 - 0.1}]
+set y [expr {$rail_y(r1) + $rail_h + 0.5}]
+set inv_n_y $y
+set inv_n_w [expr {[dict get $dev(inv_n) w] / [dict get $dev(inv_n) ng]}]
+# A wide track pitch keeps the ring nodes from coupling unequally
+set track_pitch 1.2
+set track_y0 [expr {$inv_n_y + $inv_n_w + 0.22 + 0.75}]
+set nodes {tap n2 n3 n4 n5}
+set index 0
+foreach node $nodes {
+    set track_y($node) [expr {$track_y0 + $index * $track_pitch}]
+    incr index
+}
+set inv_p_w [expr {[dict get $dev(inv_p) w] / [dict get $dev(inv_p) ng]}]
+set inv_p_y [expr {$track_y(n5) + 0.75 + 0.22}]
+set well_y0 [expr {$inv_p_y - 0.22 - 0.5}]
+set vrail_tie_y0 [expr {$inv_p_y + $inv_p_w + 0.5}]
+set vrail_tie_y1 [expr {$vrail_tie_y0 + 1.0}]
+set well_y1 [expr {$vrail_tie_y1 + 0.4}]
+
+# Stack the load rows
+set rail_y(r2) [expr {$well_y1 + 0.5}]
+set load_n_w [expr {[dict get $dev(load_n) w] / [dict get $dev(load_n) ng]}]
+set load_n_y [expr {$rail_y(r2) + $rail_h + 0.5}]
+set load_well_y0 [expr {max($load_n_y + $load_n_w + 0.22 + 0.5, $well_y1 + 1.9)}]
+set load_p_w [expr {[dict get $dev(load_p) w] / [dict get $dev(load_p) ng]}]
+set load_p_y [expr {$load_well_y0 + 0.22 + 0.5}]
+set vdd_tie_y0 [expr {$load_p_y + $load_p_w + 0.5}]
+set vdd_tie_y1 [expr {$vdd_tie_y0 + 1.0}]
+set load_well_y1 [expr {$vdd_tie_y1 + 0.4}]
+set lane_pitch 1.3
+set lane_y0 [expr {$load_well_y1 + 1.2}]
+set rail_y(r3) [expr {$lane_y0 + 3 * $lane_pitch + 1.0}]
+# The load capacitor sits over the P inverter, so the out riser ends at its drains
+set cap_y [expr {$inv_p_y + $inv_p_w / 2.0}]
+set cap_x [expr {$x_out + 0.9 + $cap_plate / 2.0}]
+set x_far [expr {$cap_x - $cap_plate / 2.0 + 0.9}]
+
+# Draw one stage tile; a dummy ties every terminal to its supply
+proc stage_tile {tx stage} {
+    global dev groups x_out x_dev row_y strap_y strips inv_n_y inv_p_y rail_y rail_h \
+        track_y vrail_tie_y0 well_y1 x_in_of
+    set dummy [expr {$stage == 0}]
+
+    # Place the inverter
+    set nf_n [dict get $dev(inv_n) ng]
+    set nf_p [dict get $dev(inv_p) ng]
+    set w_n [expr {[dict get $dev(inv_n) w] / $nf_n}]
+    set w_p [expr {[dict get $dev(inv_p) w] / $nf_p}]
+    set n [mos nmos [expr {$tx + $x_dev}] $inv_n_y $w_n [dict get $dev(inv_n) l] $nf_n top]
+    set center [expr {([dict get $n x0] + [dict get $n x1]) / 2.0}]
+    set p_width [mos_width [dict get $dev(inv_p) l] $nf_p]
+    set p [mos pmos [expr {$center - $p_width / 2.0}] $inv_p_y $w_p [dict get $dev(inv_p) l] $nf_p bottom]
+    set rail_n_top [expr {$rail_y(r1) + $rail_h}]
+
+    if {$dummy} {
+        foreach i [columns_of $n 0] {column_to $n $i $rail_n_top}
+        foreach i [columns_of $n 1] {column_to $n $i $rail_n_top}
+        foreach i [columns_of $p 0] {column_to $p $i $vrail_tie_y0}
+        foreach i [columns_of $p 1] {column_to $p $i $vrail_tie_y0}
+        set first_n [lindex [dict get $n columns] 0]
+        gate_bar $n [expr {$first_n - 0.13}] $first_n
+        rect metal1 [expr {$first_n - 0.13}] [expr {[dict get $n y1] - 0.2}] [expr {$first_n + 0.13}] [expr {[dict get $n gy] + 0.08}]
+        set first_p [lindex [dict get $p columns] 0]
+        gate_bar $p [expr {$first_p - 0.13}] $first_p
+        rect metal1 [expr {$first_p - 0.13}] [expr {[dict get $p gy] - 0.08}] [expr {$first_p + 0.13}] [expr {[dict get $p y0] + 0.2}]
+        return
+    }
+
+    # Tie sources, join drains on metal2
+    foreach i [columns_of $n 0] {column_to $n $i $rail_n_top}
+    foreach i [columns_of $p 0] {column_to $p $i $vrail_tie_y0}
+    set out_x [expr {$tx + $x_out}]
+    foreach device [list $n $p] {
+        set ymid [expr {([dict get $device y0] + [dict get $device y1]) / 2.0}]
+        set last 0
+        foreach i [columns_of $device 1] {
+            set x [lindex [dict get $device columns] $i]
+            vias $x $ymid 1 2
+            set last $x
+        }
+        hbar metal2 [expr {$out_x - 0.15}] [expr {$last + 0.15}] $ymid 0.3
+    }
+
+    # Join the gates into the stage input
+    set x_in $center
+    set x_in_of($stage) [expr {$x_in - $tx}]
+    gate_bar $n $x_in $x_in
+    gate_bar $p $x_in $x_in
+    vbar metal1 $x_in [dict get $n gy] [dict get $p gy] 0.26
+
+    # Place the varactor rows
+    set row 0
+    set strap_at {}
+    foreach group $groups {
+        lassign $group net role count side
+        set ng [dict get $dev($role) ng]
+        set nf [expr {$count * $ng}]
+        set w [expr {[dict get $dev($role) w] / $ng}]
+        set l [dict get $dev($role) l]
+        set v [mos nmos [expr {$tx + $x_dev}] $row_y($row) $w $l $nf none]
+        set y [expr {$row_y($row) + $w / 2.0}]
+        foreach x [dict get $v columns] {
+            vias $x $y 1 3
+        }
+        set strip [expr {$side eq "top" ? [dict get $v y1] + 0.23 : [dict get $v y0] - 0.23}]
+        set right [expr {[lindex [dict get $v gates] end] + $l / 2.0}]
+        if {![dict exists $strap_at $strip] || [dict get $strap_at $strip] < $right} {
+            dict set strap_at $strip $right
+        }
+        incr row
+    }
+
+    # Join each strip's fingers and contact it at the out riser
+    dict for {strip right} $strap_at {
+        rect poly [expr {$out_x - 0.15}] [expr {$strip - 0.15}] $right [expr {$strip + 0.15}]
+        pad pc $out_x $strip 0.08
+        vias $out_x $strip 1 2
+    }
+    return [list $n $p]
+}
+
+# Place the tiles
+puts "ring: placing stage tiles"
+for {set position 0} {$position < $tile_count} {incr position} {
+    set stage [lindex $stage_at $position]
+    set tx [expr {$position * $pitch}]
+    stage_tile $tx $stage
+    if {$stage > 0} {
+        set tile_x($stage) $tx
+    }
+}
+set x_in $x_in_of(1)
+
+# Draw the ring well, its tie and the vss rails
+puts "ring: drawing wells and rails"
+rect nwell -0.6 $well_y0 [expr {$row_right + 0.6}] $well_y1
+tie n -0.3 [expr {$row_right + 0.3}] $vrail_tie_y0 $vrail_tie_y1
+foreach rail {r0 r1 r2 r3} {
+    set x_left -0.3
+    tie p $x_left [expr {$row_right + 0.3}] $rail_y($rail) [expr {$rail_y($rail) + $rail_h}]
+}
+
+# Name the stage nodes
+proc node_of {stage} {
+    return [expr {$stage == 1 ? "tap" : "n$stage"}]
+}
+proc input_of {stage} {
+    return [node_of [expr {$stage == 1 ? 5 : $stage - 1}]]
+}
+
+# Draw ring tracks of equal length and the risers into them
+puts "ring: routing ring nodes"
+set riser_bottom [expr {[lindex $strips 0] - 0.2}]
+set riser_top [expr {$cap_y + 0.2}]
+set track_length [expr {2 * $pitch + $x_in - $x_out}]
+foreach stage {1 2 3 4 5} {
+    set node [node_of $stage]
+    set target [expr {$stage == 5 ? 1 : $stage + 1}]
+    set from [expr {$tile_x($stage) + $x_out}]
+    set to [expr {$tile_x($target) + $x_in}]
+    set y $track_y($node)
+    # Lengthen short tracks at their right end, away from the end block
+    set left [expr {min($from, $to) - 0.15}]
+    set right [expr {$left + $track_length + 0.3}]
+    hbar metal3 $left $right $y 0.3
+    set track_span($node) [list $left $right]
+
+    # Run the out riser from the varactors to the load capacitor
+    vbar metal2 $from $riser_bottom $riser_top 0.3
+    vias $from $y 2 3
+    vias $from $cap_y 2 6
+
+    # Drop the input onto the gate strap
+    vias $to $y 1 3
+}
+
+# Draw the dummy loads beside their own stages
+puts "ring: placing dummy loads"
+set res_params [dict merge [sg13g2::rhigh_defaults] [dict create \
+    w [dict get $res_size w] l [dict get $res_size l] guard 0 bar 0 vias 0 doports 1]]
+catch {set res_params [sg13g2::rhigh_check $res_params]}
+set res_cell [magic::gencell_makecell sg13g2::rhigh {*}$res_params]
+load $res_cell
+findlabel R1
+set res_half [lindex [box values] 1]
+load cartune_ring
+set cap_params [dict merge [sg13g2::cap_cmim_defaults] [dict create \
+    w [dict get $cap_size w] l [dict get $cap_size l] doports 1]]
+catch {set cap_params [sg13g2::cap_cmim_check $cap_params]}
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim {*}$cap_params]
+set cap_half_w [expr {[dict get $cap_size w] / 2.0}]
+set cap_half_l [expr {[dict get $cap_size l] / 2.0}]
+
+set lane 0
+set res_right 0
+set res_left -0.3
+for {set position 1} {$position < $tile_count - 1} {incr position} {
+    set stage [lindex $stage_at $position]
+    set tx [expr {$position * $pitch}]
+    set out_x [expr {$tx + $x_out}]
+    set cx [expr {$tx + $cap_x}]
+
+    # Bridge the out riser to the capacitor top plate on TopMetal1
+    rect metal6 [expr {$out_x - 0.82}] [expr {$cap_y - 0.82}] $cx [expr {$cap_y + 0.82}]
+    rect metal6 [expr {$cx - $cap_half_w}] [expr {$cap_y - $cap_half_l}] \
+        [expr {$cx + $cap_half_w}] [expr {$cap_y + $cap_half_l}]
+
+    # Stage 1 feeds the buffer, so its tile keeps the plate metal but no capacitor
+    if {$stage == 1} continue
+
+    box values 0 0 0 0
+    getcell $cap_cell child 0 0 parent [snap $cx] [snap $cap_y]
+
+    # Place the gate loads
+    set far_x [expr {$tx + $x_far}]
+    foreach {kind role y gate} [list nmos load_n $load_n_y top pmos load_p $load_p_y bottom] {
+        set ng [dict get $dev($role) ng]
+        set l [dict get $dev($role) l]
+        set w [expr {[dict get $dev($role) w] / $ng}]
+        set x0 [expr {$far_x - [mos_width $l $ng] / 2.0}]
+        set load($kind) [mos $kind $x0 $y $w $l $ng $gate]
+    }
+    foreach device [list $load(nmos) $load(pmos)] rail [list [expr {$rail_y(r2) + $rail_h}] $vdd_tie_y0] {
+        set i 0
+        foreach x [dict get $device columns] {
+            column_to $device $i $rail
+            incr i
+        }
+    }
+    gate_bar $load(nmos) $far_x $far_x
+    gate_bar $load(pmos) $far_x $far_x
+    vbar metal1 $far_x [dict get $load(nmos) gy] [dict get $load(pmos) gy] 0.26
+    set strap_mid [expr {([dict get $load(nmos) gy] + [dict get $load(pmos) gy]) / 2.0}]
+    vias $far_x $strap_mid 1 2
+
+    # Run the resistor along its own lane to vss
+    set lane_y [expr {$lane_y0 + $lane * $lane_pitch}]
+    if {$lane < 2} {
+        set res_x [expr {$far_x + $res_half}]
+        set far_end [expr {$res_x + $res_half}]
+    } else {
+        set res_x [expr {$far_x - $res_half}]
+        set far_end [expr {$res_x - $res_half}]
+    }
+    box values 0 0 0 0
+    getcell $res_cell 90 child 0 0 parent [snap $res_x] [snap $lane_y]
+    set res_right [expr {max($res_right, $res_x + $res_half)}]
+    set res_left [expr {min($res_left, $far_end - 0.3)}]
+    vias $far_x $lane_y 1 2
+    vbar metal1 $far_end [expr {$lane_y - 0.2}] [expr {$rail_y(r3) + 0.3}] 0.26
+    # Drop onto the bottom plate clear of the drain strap below it
+    set far_y [expr {$cap_y + 2.4}]
+    vbar metal2 $far_x [expr {$far_y - 0.2}] [expr {$lane_y + 0.2}] 0.3
+    vias $far_x $far_y 2 5
+    incr lane
+}
+
+# Draw the load well with its vdd tie
+tie p $res_left 0.3 $rail_y(r3) [expr {$rail_y(r3) + $rail_h}]
+rect nwell -0.6 $load_well_y0 [expr {$row_right + 0.6}] $load_well_y1
+tie n -0.3 [expr {$row_right + 0.3}] $vdd_tie_y0 $vdd_tie_y1
+
+# Size the end block
+set logic_pitch 2.0
+set logic_n_w [expr {[dict get $dev(logic_n) w] / [dict get $dev(logic_n) ng]}]
+set logic_p_w [expr {[dict get $dev(logic_p) w] / [dict get $dev(logic_p) ng]}]
+set source_ng [dict get $dev(src) ng]
+set source_rows 1
+for {set candidate 1} {$candidate <= $source_ng} {incr candidate} {
+    if {$source_ng % $candidate || [dict get $dev(cas) ng] % $candidate} continue
+    set source_rows $candidate
+    if {[mos_width [dict get $dev(src) l] [expr {$source_ng / $candidate}]] <= 36.0 &&
+        [mos_width [dict get $dev(cas) l] [expr {[dict get $dev(cas) ng] / $candidate}]] <= 36.0} break
+}
+set source_fingers [expr {$source_ng / $source_rows}]
+set cas_fingers [expr {[dict get $dev(cas) ng] / $source_rows}]
+set block_width [expr {max([mos_width [dict get $dev(src) l] $source_fingers],
+    [mos_width [dict get $dev(cas) l] $cas_fingers], 5 * $logic_pitch)}]
+set end_well_x1 -2.5
+set block_x0 [expr {$end_well_x1 - 0.5 - $block_width}]
+set x_pcas [expr {$block_x0 - 0.8}]
+set x_pgate [expr {$block_x0 - 1.5}]
+set x_vdd [expr {$block_x0 - 2.2}]
+set x_mid -2.0
+set x_vrail -1.3
+puts "ring: end block $source_rows rows of $source_fingers source fingers"
+
+# Place the band drivers and the enable inverter
+puts "ring: placing end block"
+set logic_n_y [expr {$rail_y(r0) + $rail_h + 0.6}]
+set end_well_y0 [expr {$logic_n_y + $logic_n_w + 0.45}]
+set logic_p_y [expr {$end_well_y0 + 0.5}]
+set logic_tie_y0 [expr {$logic_p_y + $logic_p_w + 0.5}]
+set logic_tie_y1 [expr {$logic_tie_y0 + 1.0}]
+set column 0
+foreach {net input} {bk0 band0 bk1 band1 bk2 band2 enb en} {
+    set x0 [expr {$block_x0 + $column * $logic_pitch}]
+    set n [mos nmos $x0 $logic_n_y $logic_n_w [dict get $dev(logic_n) l] [dict get $dev(logic_n) ng] top]
+    set p [mos pmos $x0 $logic_p_y $logic_p_w [dict get $dev(logic_p) l] [dict get $dev(logic_p) ng] bottom]
+    column_to $n 0 [expr {$rail_y(r0) + $rail_h}]
+    column_to $p 0 $logic_tie_y0
+    set gate_x [lindex [dict get $n gates] 0]
+    gate_bar $n $gate_x $gate_x
+    gate_bar $p $gate_x $gate_x
+    vbar metal1 $gate_x [dict get $n gy] [dict get $p gy] 0.26
+    set logic_gate_mid [expr {([dict get $n gy] + [dict get $p gy]) / 2.0}]
+    set label_at($input) [list metal1 $gate_x $logic_gate_mid]
+    set drain_x [lindex [dict get $n columns] 1]
+    set n_mid [expr {([dict get $n y0] + [dict get $n y1]) / 2.0}]
+    set p_mid [expr {([dict get $p y0] + [dict get $p y1]) / 2.0}]
+    vias $drain_x $n_mid 1 2
+    vias $drain_x $p_mid 1 2
+    set top $p_mid
+    if {[info exists strap_y($net)]} {
+        foreach y $strap_y($net) {
+            set top [expr {max($top, $y)}]
+            vias $drain_x $y 2 3
+        }
+        set strap_left($net) [expr {$drain_x - 0.2}]
+    }
+    vbar metal2 $drain_x [expr {$n_mid - 0.2}] [expr {$top + 0.2}] 0.4
+    set enb_x $drain_x
+    incr column
+}
+
+# Pull vrail down from enb
+set x0 [expr {$block_x0 + $column * $logic_pitch}]
+set pd [mos nmos $x0 $logic_n_y [expr {[dict get $dev(pulldown) w] / [dict get $dev(pulldown) ng]}] \
+    [dict get $dev(pulldown) l] [dict get $dev(pulldown) ng] top]
+column_to $pd 0 [expr {$rail_y(r0) + $rail_h}]
+set pd_gate [lindex [dict get $pd gates] 0]
+gate_bar $pd $pd_gate $pd_gate
+vbar metal1 $pd_gate [dict get $pd gy] $logic_gate_mid 0.26
+vias $pd_gate $logic_gate_mid 1 2
+hbar metal2 $enb_x $pd_gate $logic_gate_mid 0.3
+set pd_drain [lindex [dict get $pd columns] 1]
+set pd_mid [expr {([dict get $pd y0] + [dict get $pd y1]) / 2.0}]
+hbar metal1 $pd_drain [expr {$x_vrail + 0.13}] $pd_mid 0.4
+vias $x_vrail $pd_mid 1 2
+
+# Place the cascode rows above the drivers
+set y [expr {$logic_tie_y1 + 0.5}]
+foreach strap [concat $strap_y(bk0) $strap_y(bk1) $strap_y(bk2)] {
+    set y [expr {max($y, $strap + 0.6)}]
+}
+set cas_w [expr {[dict get $dev(cas) w] / [dict get $dev(cas) ng]}]
+set src_w [expr {[dict get $dev(src) w] / [dict get $dev(src) ng]}]
+set mid_bottom $y
+set ties [list $logic_tie_y0 $logic_tie_y1]
+for {set row 0} {$row < $source_rows} {incr row} {
+    hbar metal1 $block_x0 [expr {$x_mid + 0.13}] [expr {$y + 0.2}] 0.4
+    vias $x_mid [expr {$y + 0.2}] 1 3
+    set c [mos pmos $block_x0 [expr {$y + 0.8}] $cas_w [dict get $dev(cas) l] $cas_fingers top]
+    foreach i [columns_of $c 0] {column_to $c $i [expr {$y + 0.4}]}
+    set ymid [expr {([dict get $c y0] + [dict get $c y1]) / 2.0}]
+    foreach i [columns_of $c 1] {vias [lindex [dict get $c columns] $i] $ymid 1 2}
+    hbar metal2 [expr {[lindex [dict get $c columns] 1] - 0.15}] [expr {$x_vrail + 0.15}] $ymid 0.3
+    vias $x_vrail $ymid 1 2
+    gate_bar $c $x_pcas $x_pcas
+    vias $x_pcas [dict get $c gy] 1 2
+    lappend cas_gates [dict get $c gy]
+    lappend vrail_points $ymid
+    set y [expr {[dict get $c gy] + 0.6}]
+}
+for {set row 0} {$row < $source_rows} {incr row} {
+    lappend ties $y [expr {$y + 1.0}]
+    set s [mos pmos $block_x0 [expr {$y + 1.5}] $src_w [dict get $dev(src) l] $source_fingers top]
+    foreach i [columns_of $s 0] {column_to $s $i [expr {$y + 1.0}]}
+    set ymid [expr {([dict get $s y0] + [dict get $s y1]) / 2.0}]
+    foreach i [columns_of $s 1] {vias [lindex [dict get $s columns] $i] $ymid 1 2}
+    hbar metal2 [expr {[lindex [dict get $s columns] 1] - 0.15}] [expr {$x_mid + 0.15}] $ymid 0.3
+    vias $x_mid $ymid 2 3
+    gate_bar $s $x_pgate $x_pgate
+    vias $x_pgate [dict get $s gy] 1 2
+    lappend src_gates [dict get $s gy]
+    set mid_top $ymid
+    set y [expr {[dict get $s gy] + 0.6}]
+}
+set end_well_y1 [expr {$y - 0.2}]
+
+# Tie the end block well to vdd
+rect nwell [expr {$block_x0 - 0.5}] $end_well_y0 $end_well_x1 $end_well_y1
+foreach {y0 y1} $ties {
+    tie n [expr {$block_x0 - 0.2}] [expr {$block_x0 + $block_width + 0.2}] $y0 $y1
+    hbar metal1 [expr {$x_vdd - 0.13}] [expr {$block_x0 + 0.5}] [expr {($y0 + $y1) / 2.0}] 0.4
+    vias $x_vdd [expr {($y0 + $y1) / 2.0}] 1 2
+}
+
+# Join the end block straps
+set vdd_link_y [expr {($vdd_tie_y0 + $vdd_tie_y1) / 2.0}]
+set vrail_link_y [expr {($vrail_tie_y0 + $vrail_tie_y1) / 2.0}]
+vbar metal2 $x_vdd [expr {($logic_tie_y0 + $logic_tie_y1) / 2.0 - 0.2}] \
+    [expr {max(([lindex $ties end-1] + [lindex $ties end]) / 2.0, $vdd_link_y) + 0.2}] 0.3
+vbar metal2 $x_pgate [expr {[lindex $src_gates 0] - 0.2}] [expr {[lindex $src_gates end] + 0.2}] 0.3
+vbar metal2 $x_pcas [expr {[lindex $cas_gates 0] - 0.2}] [expr {[lindex $cas_gates end] + 0.2}] 0.3
+vbar metal3 $x_mid [expr {$mid_bottom}] [expr {$mid_top + 0.2}] 0.3
+vbar metal2 $x_vrail [expr {$pd_mid - 0.2}] [expr {max([lindex $vrail_points end], $vrail_link_y) + 0.2}] 0.3
+hbar metal1 [expr {$x_vrail - 0.13}] 0 $vrail_link_y 0.5
+vias $x_vrail $vrail_link_y 1 2
+
+# Reach the load well tie over metal4
+vias -0.1 $vdd_link_y 1 4
+hbar metal4 $x_vdd -0.1 $vdd_link_y 0.4
+vias $x_vdd $vdd_link_y 2 4
+
+# Draw bank and vct straps across the tiles
+puts "ring: drawing bank and vct straps"
+foreach net [array names strap_y] {
+    if {[info exists strap_left($net)]} {
+        set left $strap_left($net)
+    } else {
+        set left [expr {$x_dev - 0.5}]
+    }
+    foreach y $strap_y($net) {
+        hbar metal3 $left [expr {$row_right - 0.2}] $y 0.4
+    }
+}
+
+# Close a vss guard ring around the core
+puts "ring: drawing guard ring"
+set core_x0 [expr {$x_vdd - 0.5}]
+set core_y0 [expr {$rail_y(r0) - 0.2}]
+set core_x1 [expr {max($row_right + 0.6, $res_right + 0.5)}]
+set core_y1 [expr {max($end_well_y1, $rail_y(r3) + $rail_h)}]
+set ring_x0 [expr {$core_x0 - 1.2}]
+set ring_y0 [expr {$core_y0 - 1.2}]
+set ring_x1 [expr {$core_x1 + 1.2}]
+set ring_y1 [expr {$core_y1 + 1.2}]
+set ring_w 0.6
+tie p $ring_x0 $ring_x1 $ring_y0 [expr {$ring_y0 + $ring_w}]
+tie p $ring_x0 $ring_x1 [expr {$ring_y1 - $ring_w}] $ring_y1
+rect psd $ring_x0 $ring_y0 [expr {$ring_x0 + $ring_w}] $ring_y1
+rect psd [expr {$ring_x1 - $ring_w}] $ring_y0 $ring_x1 $ring_y1
+rect psc [expr {$ring_x0 + 0.22}] [expr {$ring_y0 + 0.07}] [expr {$ring_x0 + 0.38}] [expr {$ring_y1 - 0.07}]
+rect psc [expr {$ring_x1 - 0.38}] [expr {$ring_y0 + 0.07}] [expr {$ring_x1 - 0.22}] [expr {$ring_y1 - 0.07}]
+rect metal1 [expr {$ring_x0 + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x0 + $ring_w - 0.02}] [expr {$ring_y1 - 0.05}]
+rect metal1 [expr {$ring_x1 - $ring_w + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x1 - 0.02}] [expr {$ring_y1 - 0.05}]
+
+# Join the vss rails to the ring
+foreach rail {r0 r1 r2 r3} {
+    rect metal1 [expr {$row_right + 0.2}] [expr {$rail_y($rail) + 0.05}] [expr {$ring_x1 - 0.1}] [expr {$rail_y($rail) + $rail_h - 0.05}]
+}
+tie p [expr {$ring_x0 + 0.3}] -0.1 $rail_y(r0) [expr {$rail_y(r0) + $rail_h}]
+
+# Label the ports in SPICE order
+puts "ring: labelling ports"
+label_port vdd metal2 $x_vdd [expr {$logic_tie_y0 + 0.5}]
+label_port vss metal1 [expr {$ring_x0 + 0.3}] [expr {($ring_y0 + $ring_y1) / 2.0}]
+label_port en {*}$label_at(en)
+label_port vct metal3 [expr {$row_right - 0.5}] [lindex $strap_y(vct) 0]
+label_port band0 {*}$label_at(band0)
+label_port band1 {*}$label_at(band1)
+label_port band2 {*}$label_at(band2)
+label_port pgate metal2 $x_pgate [lindex $src_gates 0]
+label_port pcas metal2 $x_pcas [lindex $cas_gates 0]
+lassign $track_span(tap) left right
+label_port tap metal3 [expr {($left + $right) / 2.0}] $track_y(tap)
+
+# Write the layout
+puts "ring: writing GDS"
+puts [format "ring: cell size %.2f x %.2f um" [expr {$ring_x1 - $ring_x0}] [expr {$ring_y1 - $ring_y0}]]
+cd $out_dir
+writeall force
+set gds_path [file join $out_dir cartune_ring.gds]
+gds write $gds_path
+
+# Add the rhigh layers that Magic leaves out of its GDS
+puts "ring: marking rhigh resistors"
+puts [exec $env(PYTHON_EXE) [file join $layout_dir rhigh_marks.py] $gds_path]
+puts "ring: wrote $gds_path"
+quit -noprompt
