@@ -16,8 +16,8 @@ Xbias vdd_bias vss en pgate pcas cartune_bias
 
 * copy the ring current source and hold its drain near 0.75 V
 Vring vdd vdd_ring 0
-Xsource mid pgate vdd_ring vdd_ring sg13_lv_pmos w=225u l=1u ng=45
-Xcascode vrail pcas mid vdd_ring sg13_lv_pmos w=225u l=0.3u ng=45
+Xsource mid pgate vdd_ring vdd_ring sg13_lv_pmos w=250u l=1u ng=50
+Xcascode vrail pcas mid vdd_ring sg13_lv_pmos w=250u l=0.3u ng=50
 Xload vrail vrail vss vss sg13_lv_nmos w=10u l=1u ng=2
 
 * rshunt lets the operating point converge at the cold corners. Gear with
