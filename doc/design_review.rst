@@ -5,8 +5,10 @@ Before design work, the architecture was checked against concrete failing
 cases: headroom, range, stability and start-up at the worst corner, and the
 budgets recomputed. The table keeps every finding with its fix and the run
 that covers it. Rows R9 to R11 come from a second reading of the
-architecture, and R12 from the first phase-noise run of the whole macro,
-which changed the bias block. Status is as of the last CI signoff run.
+architecture, R12 from the first phase-noise run of the whole macro, which
+changed the bias block, and R13 to R21 from a reading of the whole macro on
+schematics and of the plan for its layout, model and mismatch runs. Status
+is as of the last CI signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,84 @@ which changed the bias block. Status is as of the last CI signoff run.
        vdd) and bypassed by the same timer during start-up.
      - ``pnoise`` prints ``pn_bias_dbc``; ``bias_start`` and
        ``start_enable`` at every corner.
+   * - R13
+     - The ISF code took an injection's phase as the plain mean of its phase
+       in the plus and the minus run. An injection next to a rising edge of
+       node 1 lies just after the edge in one run and just before it in the
+       other (0.01 and 0.99), so the mean placed the largest sample at phase
+       0.5.
+     - high
+     - The two phases are averaged on the circle.
+     - tcltest ``phase-mean-wrap``, ``phase-mean-wrap-unequal`` and
+       ``phase-mean-straddle`` (two runs on either side of an edge);
+       ``pnoise`` at tt.
+   * - R14
+     - At ss_cold the search needed band 0, the top band, at 0.334 V on the
+       schematic. Extraction adds node capacitance (about 0.4 % of frequency
+       for each femtofarad), so the drawn core could miss 500 MHz below
+       0.5 V.
+     - high
+     - The ring current is raised to 500 uA (50 source fingers) and the
+       inverter PMOS widened to 24 um, which lifts every band. The drawn
+       core's wiring on each ring node is held equal across the five nodes.
+     - ``vct_500`` at every corner on the extracted ring; ``tune`` on the
+       extracted ring.
+   * - R15
+     - Supply pushing was 3.72 % at ss_cold_bcs, with ``vrail`` at 0.83 V.
+       The bias current itself rose by 1.3 to 1.8 % over the supply, because
+       its short sinks have a large DIBL under cascodes with 80 mV of
+       headroom, and the cascode source pair ran short of headroom.
+     - high
+     - The bias sinks are 4 um long and its PMOS cascodes 2 um at the same
+       density. The wider inverter PMOS lowers ``vrail`` at ss_cold_bcs to
+       about 0.81 V.
+     - ``pushing`` at every corner on the extracted ring.
+   * - R16
+     - ``bias_start`` at ff, 105 C, 1.08 V with the 20 us supply ramp settled
+       in 4.38 us. The bypass timer ended before the ramp, with the supply at
+       0.70 V, and the rest of the step crawled through the filter.
+     - high
+     - The bypass timer's charge current is cut to about 70 nA, so the
+       bypass opens after a 20 us ramp at every corner.
+     - Project row ``bias_start_fast_hot_low`` (ff_hot at 1.08 V).
+   * - R17
+     - The model's planted fault was to swap two bank bits in the band
+       drivers, which sit in the drawn ring, where a schematic patch only
+       breaks the layout match.
+     - high
+     - The fault goes into cartune_bias, which stays a schematic (an
+       output-branch mirror drawn 20 % short).
+     - Not built yet: the model and its fault are listed in signoff/pending.
+   * - R18
+     - Committed model parameters hold the phase noise and start-up time of
+       an earlier run, so a later change of 3 dB would pass every model
+       check.
+     - medium
+     - The model bench prints the committed figures, and goals bound their
+       difference from the same run's ``pnoise`` and ``startup`` figures.
+     - Not built yet: the model is listed in signoff/pending.
+   * - R19
+     - The dummy loads' PMOS have their body at vdd. Beside their stages they
+       would sit in the ring's ``vrail`` well, forward-biased.
+     - medium
+     - A vdd n-well strip runs along the row beside the stages and holds the
+       dummy PMOS.
+     - LVS in signoff/ring.toml; per-node wiring in the extracted netlist.
+   * - R20
+     - Start-up had never run with mismatch, though the start-up circuit,
+       the timers and the pgate driver all have thresholds.
+     - medium
+     - Project rows ``start_enable_mismatch`` and ``start_settle_mismatch``
+       over ten samples at tt, in runs that end at 1.2 us and give a failing
+       figure when the clock has not settled by then. Their first run found
+       the pgate driver still on at the end of the run, so the period carried
+       the driver's mismatch offset (2.1 % in one sample). The driver timer
+       now turns the driver off about 0.46 us after enable at tt.
+     - The two rows; CI wall time in the closing record of the run.
+   * - R21
+     - (Wrong.) A kind analog configuration for the drawn ring was said to
+       fail the lock check, because no ring limits file is locked.
+     - none
+     - None needed. The lock check passes and notes that the ring's limits
+       are its own.
+     - The lock check of signoff/ring.toml in CI.

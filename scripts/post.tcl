@@ -62,16 +62,29 @@ proc post_startup {} {
     set clock [::cartune::column $table v(clk_out)]
     set enable 200e-9
     set longest [expr {1.5 * $period}]
-    report t_full_swing_us [expr {[::cartune::full_swing_time $times $clock $vdd $enable $longest] / 1e-6}]
+    set stop [lindex $times end]
     report period_ref_ns [expr {$period / 1e-9}]
 
-    # a period that never settles leaves the figure out, so its row fails
+    # a clock not at full swing or not settled by the end of the run gets
+    # the failing figure 999 us, so a short run can never pass by ending early
+    if {[catch {::cartune::full_swing_time $times $clock $vdd $enable $longest} swing]} {
+        puts [format "post startup: %s by %.2f us, so t_full_swing_us is 999" $swing [expr {$stop / 1e-6}]]
+        report t_full_swing_us 999
+    } else {
+        report t_full_swing_us [expr {$swing / 1e-6}]
+    }
     set edges [::cartune::crossings $times $clock $middle rise]
     if {[catch {::cartune::settle_time $edges $period 0.02 $enable} settle]} {
-        puts "post startup: $settle, so t_settle_us is not given"
+        puts [format "post startup: %s by %.2f us, so t_settle_us is 999" $settle [expr {$stop / 1e-6}]]
+        report t_settle_us 999
     } else {
         report t_settle_us [expr {$settle / 1e-6}]
     }
+}
+
+# The short start-up deck writes the same waves
+proc post_startup_short {} {
+    post_startup
 }
 
 set bench [lindex $argv 0]

@@ -4,9 +4,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 set usage "usage: tclsh scripts/run.tcl BENCH CORNER TEMP VDD PASSIVES VCT BAND"
-set decks {sim op500 startup bias_start ring_osc buf_drive}
+set decks {sim op500 startup startup_short bias_start ring_osc buf_drive}
 set commands {tune {scripts/tune.tcl} table {scripts/tune.tcl table} pnoise {scripts/pnoise.tcl}}
-set posts {sim startup}
+set posts {sim startup startup_short}
 
 proc fail {message} {
     puts stderr "cartune: $message"
@@ -46,9 +46,24 @@ file mkdir $folder
 ::cartune::spiceinit $folder
 set header [file join $folder header.spice]
 ::cartune::write_file $header [::cartune::header $process $temp $vdd $passive]
+# Take the extracted ring once make pex has written it
 set cells {}
 foreach cell {cartune_bias cartune_ring cartune_buf} {
-    append cells [::cartune::read_file [file join $root build netlist $cell.spice]]
+    set schematic [file join $root build netlist $cell.spice]
+    set extracted [file join $root build extracted $cell.spice]
+    if {$cell eq "cartune_ring" && [file exists $extracted]} {
+        foreach source {layout/ring.tcl xschem/ring_sizes.tcl xschem/cartune_ring.sch xschem/cartune_stage.sch} {
+            if {[file mtime $extracted] < [file mtime [file join $root $source]]} {
+                puts "cartune: note that $extracted is older than $source, run make pex"
+                break
+            }
+        }
+        puts "cartune: cartune_ring from the extracted layout, $extracted"
+        append cells [::cartune::read_file $extracted]
+    } else {
+        puts "cartune: $cell from the schematic, $schematic"
+        append cells [::cartune::read_file $schematic]
+    }
 }
 set netlist [file join $folder cells.spice]
 ::cartune::write_file $netlist $cells
