@@ -25,7 +25,7 @@ def main(arguments):
     view.zoom_fit()
 
     # write a small picture for the documents
-    view.save_image(picture, 1200, 500)
+    view.save_image(picture, 1000, 440)
     print(f"render: wrote {picture}")
 
 

@@ -6,9 +6,9 @@ noise at 1 MHz offset. The core is a five-stage single-ended inverter ring
 whose rail is starved by a PMOS cascode current source. Every ring node
 carries an inversion-mode (IMOS) varactor for fine tuning by `vct`, and three
 binary-weighted IMOS banks selected by `band0..band2` cover the process
-spread. A beta-multiplier bias with an rsil resistor sets the current through
-a 2 MOhm, 20 pF filter, and an AC-coupled self-biased buffer turns node 1
-into a full-swing clock.
+spread. A beta-multiplier bias with an rsil resistor sets the 500 uA ring
+current through a 2 MOhm, 20 pF filter, and an AC-coupled self-biased buffer
+turns node 1 into a full-swing clock.
 
 ```
  en ──────────┬──────────────────────┬───────────────────────┐
@@ -35,44 +35,109 @@ The SPICE order is `vdd vss en band0 band1 band2 vct clk_out` (spice/cartune.spi
 
 ## Results
 
-These figures come from the CI signoff run (`signoff run signoff/cartune.toml`)
-on the schematics, with estimated wire loads on the ring nodes, at the four
-locked corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
+These figures come from the clean-clone CI run (`bash .ci/run`, which runs
+`signoff run` on every configuration) of commit afdba64, at the four locked
+corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C,
-bcs passives). No layout is extracted yet, so the rows that the specification
-sets on the extracted core are met on the schematic only. The phase noise is
-an estimate (see below). signoff ends in SIGNOFF OPEN, because the model row
-and the parts listed in `signoff/pending` are not built yet.
+bcs passives). Every row simulates the drawn ring core as extracted by
+signoff (capacitance only) with the bias and buffer schematics, which are not
+drawn. Mismatch rows use ten fixed-seed samples at tt. The phase noise is an
+estimate (see below). signoff/cartune.toml ends in SIGNOFF OPEN because the
+model row and the parts listed in `signoff/pending` are not built yet, and
+signoff/ring.toml ends in SIGNOFF PASS.
 
-| Row | Limit | Typical | Worst | Status |
+| Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.275 V | 0.275 (tt) to 0.334 (ss_cold) V | met |
-| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.248 to 0.369 V | 0.248 V (tt sample 9) | met |
-| Fine tuning span, worst band | at least 10 % | 16.06 % | 15.00 % (ss_cold) | met |
-| Overlap of adjacent bands, worst pair | at least 2 % | 10.84 % | 10.13 % (ss_cold) | met |
-| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -101.5 dBc/Hz | -101.5 dBc/Hz (tt) | met |
-| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.827 % | 3.721 % (ss_cold_bcs) | met |
-| Full swing after enable | at most 2 us | 0.181 us | 0.367 us (ss_cold) | met |
-| Macro power at 500 MHz, tt | at most 0.8 mW | 0.643 mW | 0.643 mW (tt) | met |
-| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 484.1 MHz | 484.1 MHz (tt) | met |
-| Output swing at the load | at least 90 % of vdd | 102.9 % | 101.8 % (ff_hot) | met |
-| Bias settling after a supply ramp | at most 2 us | 0.405 us | 0.560 us (ss_cold) | met |
-| Supply current with en low (own row) | at most 5 uA | 0.031 uA | 1.472 uA (ff_hot) | met |
-| Period within 2 % after enable (own row) | at most 2 us | 0.302 us | 0.532 us (ss_cold) | met |
-| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -101.5 dBc/Hz | -101.5 dBc/Hz (tt) | met (stretch) |
-| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -157.4 dBc/Hz | -157.4 dBc/Hz (tt) | met (stretch) |
+| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.328 V (band 3) | 0.269 V (ff_hot, band 6) to 0.341 V (ss_cold, band 0) | met |
+| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.255 to 0.347 V | 0.255 V (sample 1) | met |
+| Fine tuning span, worst band | at least 10 % | 14.54 % | 13.41 % (ss_cold) | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 9.76 % | 8.92 % (ss_cold) | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.5 dBc/Hz | -102.2 dBc/Hz (ss_cold) | met |
+| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.56 % | 2.83 % (ss_cold_bcs) | met |
+| Full swing after enable | at most 2 us | 0.189 us | 0.389 us (ss_cold) | met |
+| Macro power at 500 MHz, tt | at most 0.8 mW | 0.703 mW | 0.703 mW (tt) | met |
+| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 504.7 MHz | 504.7 MHz (tt) | met |
+| Output swing at the load | at least 90 % of vdd | 103.3 % | 101.3 % (ff_hot) | met |
+| Bias settling after a supply ramp | at most 2 us | 0 us | 1.058 us (ff_hot) | met |
+| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.923 us | met |
+| Supply current with en low (own row) | at most 5 uA | 0.053 uA | 2.08 uA (ff_hot) | met |
+| Period within 2 % after enable (own row) | at most 2 us | 0.309 us | 0.576 us (ss_cold) | met |
+| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.184 to 0.190 us | 0.190 us (sample 8) | met |
+| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.283 to 0.334 us | 0.334 us (sample 4) | met |
+| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.643 V (ff_hot) | met |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.5 dBc/Hz | | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.0 dBc/Hz | | met (stretch) |
 | Model frequency error against the transistors, tt | at most 3 % | | | not measured: the model is not built yet (pending) |
 
-At typical the search in `op500` finds 500 MHz in band 2 at `vct` 0.275 V,
-where the macro draws 0.643 mW. The phase-noise estimate at tt splits into
--105.1 dBc/Hz from the ring devices, -105.1 dBc/Hz from the current source and
--110.5 dBc/Hz from the bias and its filters, with a tuning gain of 322 MHz/V.
-The varactor knee is 0.45 V or higher at every corner.
+At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.328 V,
+where the macro draws 0.703 mW. The phase-noise estimate at tt splits into
+-107.5 dBc/Hz from the ring devices, -105.3 dBc/Hz from the current source and
+-110.4 dBc/Hz from the bias and its filters, with a tuning gain of
+242 MHz/V. The varactor knee is 0.45 V or higher at every corner.
+
+Extraction lowers the frequency at band 3 and `vct` 0.35 V by 3 to 6 %
+against the schematic without wire loads (`sim` bench, the same commit, the
+schematic runs made with `signoff sim ... --schematic`):
+
+| Corner | Schematic | Extracted ring | Shift |
+|---|---|---|---|
+| tt | 528.7 MHz | 504.7 MHz | -4.5 % |
+| ss_cold | 433.6 MHz | 409.4 MHz | -5.6 % |
+| ss_cold_bcs | 562.8 MHz | 533.7 MHz | -5.2 % |
+| ff_hot | 653.9 MHz | 632.4 MHz | -3.3 % |
+
+## Drawn core
+
+![cartune_ring layout](doc/cartune_ring.png)
+
+The ring core is drawn by `layout/ring.tcl` in Magic with the kit's device
+generators and hand-placed wiring. Its five stage tiles sit in one row in the
+order 1 5 2 4 3 between two dummy tiles, so that every ring connection spans
+two tiles at most. The cascode source and the band drivers sit at the left
+end in their own n-well at vdd. The ring PMOS share one n-well at `vrail`,
+and the dummy loads' PMOS sit in a separate vdd n-well strip along the row.
+A vss guard ring surrounds the core. The cell is 113.4 um by 48.1 um
+(5459 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
+
+| Node | Wiring in the extraction |
+|---|---|
+| tap | 23.6 fF |
+| n2 | 24.6 fF |
+| n3 | 24.3 fF |
+| n4 | 24.6 fF |
+| n5 | 24.7 fF |
+| vrail | 66.9 fF |
+
+The five ring nodes agree within 1.1 fF, but each carries more than its
+15 fF budget, mostly the edges of the varactor and inverter terminals. That
+miss is listed in `signoff/pending` (`ring_wiring`), and the rows above
+include its cost.
+
+`make layout` also prints the margins of two kit rules that the project
+measures with its own script (`layout/rules.tcl`, run on the same GDS). They
+gate nothing, because signoff's DRC judges the rules.
+
+| Rule | Worst case | Rule value | Margin |
+|---|---|---|---|
+| LU.b, N+ area to a substrate tie | 6.16 um | 20 um | 13.84 um |
+| Metal1 space beside a wide line | 0.52 um | 0.22 um | 0.30 um |
+| Metal2 space beside a wide line | 1.60 um | 0.24 um | 1.36 um |
+| Metal3 space beside a wide line | 1.56 um | 0.24 um | 1.32 um |
+
+Metal4, Metal5 and TopMetal2 carry no pair that a wide-line rule applies to.
+The script counts a pair of wide lines even where other metal lies between
+them, so its figure can be smaller than a shielded check's, never larger.
+
+The macro has no logic. The band and enable pins are decoded by transistor
+drivers inside the cells, so no logic bench, OpenROAD flow or logic fault
+applies.
 
 ## Getting started
 
-You need ngspice 45, xschem, tclsh 8.6 with tcllib, make, the IHP SG13G2 kit
-under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command.
+You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module
+(`$PYTHON_EXE`, or else `python3`), tclsh 8.6 with tcllib, make, the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's
+sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
@@ -93,7 +158,14 @@ configuration in `signoff/`.
 | `make pnoise CORNER=ff TEMP=105` | phase-noise estimate at 500 MHz and its noise paths |
 | `make op500`, `make startup`, `make bias_start` | the 500 MHz search, start-up from enable, bias start-up from a supply ramp |
 | `make netlist` | xschem netlists of the three leaf cells into `build/netlist/` |
-| `make layout`, `make pex`, `make model` | not built yet, they stop with a message |
+| `make layout` | draws the ring core (`layout/ring.tcl` in Magic) into `build/layout/cartune_ring.gds`, runs signoff's DRC on it and prints the project's own rule margins |
+| `make pex` | runs signoff's LVS and extraction of the ring core into `build/extracted/cartune_ring.spice`, then `make tune` and `make pnoise` on it |
+| `make model` | not built yet, it stops with a message |
+
+Once `make pex` has written the extracted ring, every bench run by hand uses
+it in place of the ring schematic, and says so in its first lines. `make tune`
+and `make pnoise` use every core unless you set `CARTUNE_JOBS`, and `make tune`
+reports each band as it finishes.
 
 `CORNER` is the process (tt, ss, ff, sf or fs), `TEMP` is -40 to 105 C and
 `VDD` is 1.08 to 1.32 V (default 1.2 V). Passives follow the process (ss with
@@ -117,10 +189,11 @@ the PLL, which gets the tuning gain (`kvco_mhz_per_v`) instead.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and the Tcl and Python scripts that type out the regular ones |
+| `xschem/` | leaf schematics, the Tcl and Python scripts that type out the regular ones, and the ring's size table |
+| `layout/` | the ring core's Magic script, the rhigh marker step, the rule-margin script and the layout picture script |
 | `spice/` | hand-written top level |
 | `benches/` | ngspice testbenches and the shared bench surroundings |
 | `scripts/` | Tcl measurement code, the command benches (`tune`, `pnoise`) and the hand-run front end |
-| `tests/` | tcltest cases for the measurement code |
+| `tests/` | tcltest cases for the measurement code and the rule-margin script, and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review and the notes on design failures |

@@ -41,12 +41,13 @@ near 0.15 V on purpose, so moving `pcas` does not help.
 
 ## Status
 
-The working ring schematic now has a 24u, ng 6 inverter PMOS. With it,
-op500 at ss_cold_bcs settles in band 5 and gives 3.18 % pushing with the old
-bias and 2.77 % with the mended one, and `vrail` sits at 0.809 V at 1.08 V
-(diagnostic copy at band 5, vct 0.369 V). In the same copy the ring source
-carried 607 uA against 546 uA in the bias_start copy at that corner, and
-op500's power_mw rose from 0.674 mW (16u, band 3) to 0.744 mW (24u, band 5, old bias). That difference is not explained
-yet. Longer-channel inverter devices (lower VT in this kit) would also lower
-the rail, but they lower the varactor knee too, so that change needs its own
-check.
+The ring now has a 24u, ng 6 inverter PMOS, and its source has 50 fingers
+(500 uA at typical) to re-centre the bands. With the mended bias, the CI run
+of commit afdba64 on the extracted ring gives 2.83 % pushing at ss_cold_bcs
+(op500, band 4, vct 0.341 V), the worst of the four corners, against 3.72 %
+before. In a diagnostic copy of op500 at that corner, `vrail` sat at 0.809 V
+at 1.08 V. That copy's ring source carried 607 uA against 546 uA in the
+bias_start bench, because the bench's copy of the source still had 45
+fingers. The bench now copies all 50. Longer-channel inverter devices (lower
+VT in this kit) would lower the rail further, but they lower the varactor
+knee too, so that change needs its own check.
