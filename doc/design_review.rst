@@ -184,7 +184,7 @@ is as of the last CI signoff run.
        the pgate driver still on at the end of the run, so the period carried
        the driver's mismatch offset (2.1 % in one sample). The driver timer
        now turns the driver off about 0.46 us after enable at tt.
-     - The two rows; CI wall time in the closing record of the run.
+     - The two rows; the CI wall time is in doc/notes/cpu-budget.md.
    * - R21
      - (Wrong.) A kind analog configuration for the drawn ring was said to
        fail the lock check, because no ring limits file is locked.

@@ -10,7 +10,7 @@ matrix load (the OSDI device evaluation) takes over 90 % of the run time, about
 3.5 us per device and iteration. The bias alone has 81 devices, most of them
 in its start-up driver and timers.
 
-Status: not fixed. CI still runs in about 22 minutes on 8 cores because the
+Status: not fixed. CI then ran in about 22 minutes on 8 cores because the
 frequency benches (`op500`, `tune`, the `pnoise` search) use a 50 ps step,
 which moves the frequency by about 0.2 % against a 25 ps step. Fewer devices
 in the bias's start-up path, or a shorter search in `op500`, would recover the
