@@ -104,7 +104,7 @@ groups = [
  ]),
  ("Bypass timer", [
   ("MT", "p", "vt pgate vdd vdd", "0.5u 24u 1", "about 70 nA, outlasts a 20 us ramp"),
-  ("CT", "cmim", "vt vss", "42u 42u", "2.6 pF, about 6 us"),
+  ("CT", "cmim", "vt vss", "42u 42u", "2.6 pF, bypass open after 13 to 38 us"),
   ("MTR", "n", "vt enb vss vss", "1u 0.13u 1", "resets timer, beats MTL"),
   ("MTL", "p", "vt byp vdd vdd", "0.5u 1u 1", "latches the expired timer"),
   ("I1N", "n", "byp vt vss vss", "0.5u 1u 1", "long, limits crowbar current"),

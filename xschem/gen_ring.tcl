@@ -2,8 +2,9 @@
 # Ring core schematic generator
 #
 # Writes cartune_stage.sch, cartune_stage.sym and cartune_ring.sch next to
-# this script. Edit the sizes here and rerun it (tclsh gen_ring.tcl) rather
-# than editing the generated files, which are overwritten.
+# this script. Edit the sizes in ring_sizes.tcl, which layout/ring.tcl reads
+# too, and rerun it (tclsh gen_ring.tcl) rather than editing the generated
+# files, which are overwritten.
 
 set here [file dirname [file normalize [info script]]]
 set version {v {xschem version=3.4.7 file_version=1.2

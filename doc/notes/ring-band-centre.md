@@ -1,0 +1,37 @@
+# Ring: the bands sat too low for the slow corner after extraction
+
+On the schematic with estimated wire loads, the 500 MHz search at ss_cold
+needed band 0, the top band, at 0.334 V, and band 0 saturated near 528 MHz
+above its knee (`tune` at ss_cold, 1.08 V). Band 7 at ff_hot stayed 12 %
+below 500 MHz at 0.25 V, so the codes reached much further down than needed
+and too little up. Extraction adds node capacitance, and each femtofarad
+costs about 0.4 % of frequency, so the drawn core would have pushed vct at
+ss_cold towards its 0.5 V limit.
+
+Cause: the centre of the bands, set by the ring current against the fixed
+node capacitance, was about 5 to 10 % low for the slow corner.
+
+Four changes were compared in whole-macro runs at a few band and vct points
+(schematic without wire loads, bias before its supply-rejection sizes,
+hand runs of the tuning deck):
+
+| Change | ss_cold band 0, 0.35 V | ff_hot band 7, 0.25 V | tt band 7 span | ss_cold_bcs pushing, band 3 |
+|---|---|---|---|---|
+| none | 510.0 MHz | 435.2 MHz | 16.2 % | 3.8 % |
+| fine varactor 2.5 um | 524.9 MHz | 446.8 MHz | 13.8 % | |
+| inverter NMOS 20 um | 531.9 MHz | 434.4 MHz | 17.0 % | 4.0 % |
+| source 50 fingers | 551.1 MHz | 463.3 MHz | 16.5 % | 4.3 % |
+| source 50 fingers, inverter PMOS 24 um | 539.1 MHz | 480.3 MHz | 15.2 % | 3.2 % |
+
+A smaller fine varactor costs span, and a smaller inverter or a larger
+current alone raises `vrail` and with it the pushing. The fix takes the
+last row: 50 source fingers (500 uA at typical, power 0.70 mW at 500 MHz)
+and a 24 um inverter PMOS, whose lower `vrail` gives back the source
+headroom.
+
+With the drawn core, the CI run of commit afdba64 finds 500 MHz at every
+corner with vct from 0.269 V (ff_hot, band 6) to 0.341 V (ss_cold, band 0),
+inside the 0.25 to 0.45 V that the extracted core is budgeted. Band 0 at
+ss_cold still tops out near 513 MHz on the first extraction, so the slow
+corner's reserve above 500 MHz is small. Less wiring on the ring nodes (see
+layout-ring-first-cut.md) is the way to widen it.
