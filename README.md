@@ -99,6 +99,9 @@ and the dummy loads' PMOS sit in a separate vdd n-well strip along the row.
 A vss guard ring surrounds the core. The cell is 113.4 um by 48.1 um
 (5459 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
 
+The wiring below is summed from signoff's extraction of the ring in the same
+CI run (signoff/ring.toml, capacitance only).
+
 | Node | Wiring in the extraction |
 |---|---|
 | tap | 23.6 fF |
@@ -114,7 +117,8 @@ miss is listed in `signoff/pending` (`ring_wiring`), and the rows above
 include its cost.
 
 `make layout` also prints the margins of two kit rules that the project
-measures with its own script (`layout/rules.tcl`, run on the same GDS). They
+measures with its own script. The figures below come from `tclsh
+layout/rules.tcl` run by hand on the GDS that the same CI run built. They
 gate nothing, because signoff's DRC judges the rules.
 
 | Rule | Worst case | Rule value | Margin |

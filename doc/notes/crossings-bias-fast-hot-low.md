@@ -69,3 +69,6 @@ supply-rejection sizes in bias-supply-rejection.md):
 
 The crossing should now be kept as a project row of bias_start at ff with
 `at` set to 105 C and 1.08 V.
+
+The crossings on the drawn ring with the present bias are in
+crossings-extracted-ring.md.
