@@ -8,6 +8,8 @@ VDD ?= 1.2
 VCT ?= 0.35
 BAND ?= 3
 PASSIVES ?=
+RUN ?= build/signoff/cartune/spec
+RUN_NAME ?= signoff run
 
 PDK ?= ihp-sg13g2
 PYTHON_EXE ?= python3
@@ -16,13 +18,13 @@ export PDK PYTHON_EXE
 CELLS := cartune_bias cartune_ring cartune_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-RUN = tclsh scripts/run.tcl
+SIMULATE = tclsh scripts/run.tcl
 LAYOUT := build/layout/cartune_ring.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONDITIONS = $(CORNER) $(TEMP) $(VDD) "$(PASSIVES)" $(VCT) $(BAND)
 
 .PHONY: all netlist sim op500 startup startup_short bias_start ring_osc buf_drive tune pnoise \
-	test unit signoff gds layout pex model clean
+	test unit signoff gds layout pex model plots clean
 
 all: netlist
 
@@ -37,14 +39,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 # Benches by hand, at the conditions given on the command line
 sim op500 startup startup_short bias_start ring_osc buf_drive pnoise:
-	@$(RUN) check $@ $(CONDITIONS)
+	@$(SIMULATE) check $@ $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
-	@$(RUN) $@ $(CONDITIONS)
+	@$(SIMULATE) $@ $(CONDITIONS)
 
 tune:
-	@$(RUN) check table $(CONDITIONS)
+	@$(SIMULATE) check table $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
-	@$(RUN) table $(CONDITIONS)
+	@$(SIMULATE) table $(CONDITIONS)
 
 # Measurement tests, then the sign-off run
 test: unit signoff
@@ -78,6 +80,10 @@ pex: netlist gds
 	signoff run signoff/ring.toml --only lvs
 	signoff extract signoff/ring.toml cartune_ring
 	@$(MAKE) --no-print-directory tune pnoise
+
+# Datasheet plots from the tables of a finished signoff run
+plots:
+	tclsh doc/plots.tcl $(RUN) "$(RUN_NAME)"
 
 model:
 	@echo "model: the SystemVerilog model is not built yet (listed in signoff/pending)"; exit 1

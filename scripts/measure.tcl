@@ -17,7 +17,16 @@ proc ::cartune::read_file {path} {
 
 # Read a whitespace table with one header line of names
 proc ::cartune::read_table {path} {
-    set text [read_file $path]
+    return [parse_table [read_file $path] $path]
+}
+
+# Read a comma-separated table the same way
+proc ::cartune::read_csv {path} {
+    return [parse_table [string map {, " "} [read_file $path]] $path]
+}
+
+# Parse a table's text into columns by header name
+proc ::cartune::parse_table {text path} {
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {
         error "table $path: no data rows"
