@@ -86,6 +86,41 @@ schematic runs made with `signoff sim ... --schematic`):
 | ss_cold_bcs | 562.8 MHz | 533.7 MHz | -5.2 % |
 | ff_hot | 653.9 MHz | 632.4 MHz | -3.3 % |
 
+## Plots
+
+The plots below are drawn by `doc/plots.tcl` from the tables of the CI
+signoff run of commit ef096e1 (extracted ring core with the bias and buffer
+schematics). Each plot names its run, corner and netlist in its title.
+
+![Tuning at tt](doc/tuning_tt.png)
+
+![Tuning at the corner with the smallest fine span](doc/tuning_worst.png)
+
+The tuning plots give the frequency of every band code against `vct` at tt
+and at the corner with the smallest fine span over `vct` 0.1 to 0.6 V, which
+was ss_cold in that run. The dashed line marks 500 MHz.
+
+![ISF of node 1 and of the rail](doc/isf.png)
+
+The ISF plot shows the impulse sensitivity of node 1 and of the rail at tt,
+over one period from the rising edge of node 1. These are the functions behind
+the phase-noise estimate.
+
+![Start-up after enable](doc/startup.png)
+
+The start-up plot shows `clk_out` over the whole 3 us start-up run at tt,
+with a close-up of the first cycles after `en` rises at 0.2 us.
+
+To redraw them from your own finished run, give the run folder and a name for
+the run (gnuplot must be installed):
+
+```
+make plots RUN=build/signoff/cartune/spec RUN_NAME="signoff run of <commit>"
+```
+
+The script reads every table before it draws, and a missing or unparsable
+table, or a missing gnuplot, stops it with one line.
+
 ## Drawn core
 
 ![cartune_ring layout](doc/cartune_ring.png)
@@ -164,6 +199,7 @@ configuration in `signoff/`.
 | `make netlist` | xschem netlists of the three leaf cells into `build/netlist/` |
 | `make layout` | draws the ring core (`layout/ring.tcl` in Magic) into `build/layout/cartune_ring.gds`, runs signoff's DRC on it and prints the project's own rule margins |
 | `make pex` | runs signoff's LVS and extraction of the ring core into `build/extracted/cartune_ring.spice`, then `make tune` and `make pnoise` on it |
+| `make plots RUN=... RUN_NAME=...` | redraws the PNG plots in `doc/` from a finished signoff run (needs gnuplot) |
 | `make model` | not built yet, it stops with a message |
 
 Once `make pex` has written the extracted ring, every bench run by hand uses
@@ -200,4 +236,4 @@ the PLL, which gets the tuning gain (`kvco_mhz_per_v`) instead.
 | `scripts/` | Tcl measurement code, the command benches (`tune`, `pnoise`) and the hand-run front end |
 | `tests/` | tcltest cases for the measurement code and the rule-margin script, and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review and the notes on design failures |
+| `doc/` | design review, the notes on design failures, and the plots with their script |
