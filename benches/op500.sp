@@ -23,20 +23,24 @@ save v(clk_out) i(vmacro) v(vdd_macro)
 * bookkeeping lives in the const plot, so every run sees it
 let target = 500e6
 let best_band = -1
-let best_error = 1e12
-let code = 0
+let code = 3
+let direction = 0
+let f_code = 0
+let f_last = 0
 let low = 0
 let high = 0.8
 let step = 0
 let vct_500_v = -1
+let vct_last = 0
+let vct_next = 0.3
 let f_nominal = 0
 let f_low = 0
 let f_high = 0
 let idd_found = 0
 let vdd_corner = 0
 
-* pick the band nearest 500 MHz at vct 0.3 V
-while code < 8
+* walk the bands at vct 0.3 V from the nominal code until 500 MHz lies between two
+while const.best_band < 0
   set text = "$&const.code"
   alterparam band = $text
   alterparam vct_set = 0.3
@@ -44,24 +48,48 @@ while code < 8
   tran 50p 45n
   let tper = 0
   meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
+  let const.f_code = 0
   if tper > 0
-    let f = 8/tper
-    echo "op500: band $text at 0.3 V gives $&f Hz"
-    if abs(f - const.target) < const.best_error
-      let const.best_error = abs(f - const.target)
-      let const.best_band = const.code
-    end
+    let const.f_code = 8/tper
+    echo "op500: band $text at 0.3 V gives $&const.f_code Hz"
   else
     echo "op500: band $text at 0.3 V does not oscillate"
   end
-  let const.code = const.code + 1
+  if const.direction = 0
+    let const.direction = -1
+    if const.f_code > const.target
+      let const.direction = 1
+    end
+  else
+    if (const.f_code - const.target)*(const.f_last - const.target) <= 0
+      let const.best_band = const.code
+      if abs(const.f_last - const.target) < abs(const.f_code - const.target)
+        let const.best_band = const.code - const.direction
+        let const.f_code = const.f_last
+      end
+    end
+  end
+  if const.best_band < 0
+    if const.code + const.direction < 0 | const.code + const.direction > 7
+      let const.best_band = const.code
+    end
+  end
+  let const.f_last = const.f_code
+  let const.code = const.code + const.direction
 end
 set text = "$&const.best_band"
 alterparam band = $text
 
-* bisect vct to 500 MHz within 0.1 %
+* secant steps on vct toward 500 MHz within 0.1 %, bisecting whenever a step
+* leaves the bracket, because above the varactor knee the curve is flat
+let const.vct_last = 0.3
+let const.f_last = const.f_code
+let const.vct_next = 0.3 + (const.target - const.f_code)/(0.5*const.target)
 while const.step < 14
-  let const.vct_500_v = (const.low + const.high)/2
+  let const.vct_500_v = const.vct_next
+  if const.vct_500_v <= const.low + 0.005 | const.vct_500_v >= const.high - 0.005
+    let const.vct_500_v = (const.low + const.high)/2
+  end
   set text = "$&const.vct_500_v"
   alterparam vct_set = $text
   reset
@@ -85,6 +113,12 @@ while const.step < 14
   else
     let const.high = const.vct_500_v
   end
+  let const.vct_next = (const.low + const.high)/2
+  if const.f_nominal <> const.f_last
+    let const.vct_next = const.vct_500_v - (const.f_nominal - const.target)*(const.vct_500_v - const.vct_last)/(const.f_nominal - const.f_last)
+  end
+  let const.vct_last = const.vct_500_v
+  let const.f_last = const.f_nominal
   let const.step = const.step + 1
 end
 

@@ -5,7 +5,7 @@ cartune start-up from enable
 
 .param vct_set=0.35 band=3
 
-* stop at 3 us, 2.8 us after enable
-.csparam t_stop=3u
+* stop 2 us after enable, the limit, so a clock still settling fails
+.csparam t_stop=2.2u
 .include benches/startup_run.spice
 .end

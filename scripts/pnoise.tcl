@@ -15,6 +15,11 @@ set chargeShare 0.01
 set holders {tap xring.n2 xring.n3 xring.n4 xring.n5 xring.vrail}
 set injectionStep 10p
 
+# The injection runs and the frozen-point noise are split into decks of a
+# share of the phases each, so that they run side by side.
+set injectionParts 2
+set frozenParts 4
+
 proc say {text} {
     puts "pnoise: $text"
     flush stdout
@@ -109,98 +114,118 @@ proc reference {band vct} {
         samples $samples current $current]
 }
 
-# Decks that inject +charge and -charge into one node at every phase
+# Decks that inject +charge and -charge into one node, each deck a share of the phases
 proc injection_decks {band vct node reference charge} {
-    global phaseCount spacing injectionStep
+    global phaseCount spacing injectionStep injectionParts
     set period [dict get $reference period]
     set start [dict get $reference start]
-    set stop [expr {$start + (2 + $phaseCount * $spacing) * $period}]
+    set slots [expr {$phaseCount / $injectionParts}]
+    set stop [expr {$start + (2 + $slots * $spacing) * $period}]
     set decks {}
-    foreach sign {plus minus} polarity {1 -1} {
-        set points {0 0}
-        set peak [expr {$polarity * 2.0 * $charge / 20e-12}]
-        for {set k 0} {$k < $phaseCount} {incr k} {
-            set base [expr {$start + (1 + $k * $spacing) * $period + $k * $period / $phaseCount}]
-            lappend points [format %.6e $base] 0 [format %.6e [expr {$base + 10e-12}]] $peak \
-                [format %.6e [expr {$base + 20e-12}]] 0
+    for {set part 0} {$part < $injectionParts} {incr part} {
+        foreach sign {plus minus} polarity {1 -1} {
+            set points {0 0}
+            set peak [expr {$polarity * 2.0 * $charge / 20e-12}]
+            for {set slot 0} {$slot < $slots} {incr slot} {
+                set k [expr {$part * $slots + $slot}]
+                set base [expr {$start + (1 + $slot * $spacing) * $period + $k * $period / $phaseCount}]
+                lappend points [format %.6e $base] 0 [format %.6e [expr {$base + 10e-12}]] $peak \
+                    [format %.6e [expr {$base + 20e-12}]] 0
+            }
+            set name isf_${node}_${sign}_$part
+            lappend decks [deck $name "cartune ISF injection" [join [list \
+                ".param vct_set=$vct band=$band" \
+                ".ic v(xdut.tap)=0" \
+                "iinject 0 xdut.$node pwl([join $points])" \
+                ".control" "save v(xdut.tap)" "set wr_singlescale" "set wr_vecnames" \
+                "tran $injectionStep [format %.6e $stop] 30n" "wrdata $name.txt v(xdut.tap)" ".endc"] \n]]
         }
-        lappend decks [deck isf_${node}_$sign "cartune ISF injection" [join [list \
-            ".param vct_set=$vct band=$band" \
-            ".ic v(xdut.tap)=0" \
-            "iinject 0 xdut.$node pwl([join $points])" \
-            ".control" "save v(xdut.tap)" "set wr_singlescale" "set wr_vecnames" \
-            "tran $injectionStep [format %.6e $stop] 30n" "wrdata isf_${node}_$sign.txt v(xdut.tap)" ".endc"] \n]]
     }
     return $decks
 }
 
 # ISF of one node from the phase that each injection leaves behind
 proc isf {node reference charge chargeMax} {
-    global folder phaseCount spacing window
+    global folder phaseCount spacing window injectionParts
     set period [dict get $reference period]
     set start [dict get $reference start]
     set middle [dict get $reference middle]
-    set edges {}
-    foreach sign {plus minus} {
-        set wave [::cartune::read_table [file join $folder isf_${node}_$sign.txt]]
-        dict set edges $sign [::cartune::crossings [::cartune::column $wave time] \
-            [::cartune::column $wave v(xdut.tap)] $middle rise]
-    }
-
-    # offset of the two runs before each injection and after the last
-    set offsets {}
-    for {set k 0} {$k <= $phaseCount} {incr k} {
-        set base [expr {$start + (1 + $k * $spacing) * $period}]
-        lappend offsets [::cartune::edge_offset [dict get $edges plus] [dict get $edges minus] \
-            [expr {$base - ($window + 0.5) * $period}] [expr {$base - 0.5 * $period}]]
-    }
-    # each injection's own phase, from the edges of the two runs around it
+    set slots [expr {$phaseCount / $injectionParts}]
     set gammas {}
     set phases {}
-    set k 0
-    foreach before [lrange $offsets 0 end-1] after [lrange $offsets 1 end] {
-        set shift [expr {2.0 * acos(-1) * ($after - $before) / $period}]
-        lappend gammas [::cartune::isf $shift [expr {2.0 * $charge}] $chargeMax]
-        set instant [expr {$start + (1 + $k * $spacing) * $period + $k * $period / $phaseCount + 10e-12}]
-        # average on the circle, because the two runs can straddle an edge
-        lappend phases [::cartune::phase_mean [list \
-            [::cartune::phase_of [dict get $edges plus] $instant] \
-            [::cartune::phase_of [dict get $edges minus] $instant]]]
-        incr k
+    for {set part 0} {$part < $injectionParts} {incr part} {
+        set edges {}
+        foreach sign {plus minus} {
+            set wave [::cartune::read_table [file join $folder isf_${node}_${sign}_$part.txt]]
+            dict set edges $sign [::cartune::crossings [::cartune::column $wave time] \
+                [::cartune::column $wave v(xdut.tap)] $middle rise]
+        }
+
+        # offset of the two runs before each injection and after the last
+        set offsets {}
+        for {set slot 0} {$slot <= $slots} {incr slot} {
+            set base [expr {$start + (1 + $slot * $spacing) * $period}]
+            lappend offsets [::cartune::edge_offset [dict get $edges plus] [dict get $edges minus] \
+                [expr {$base - ($window + 0.5) * $period}] [expr {$base - 0.5 * $period}]]
+        }
+
+        # each injection's own phase, from the edges of the two runs around it
+        set slot 0
+        foreach before [lrange $offsets 0 end-1] after [lrange $offsets 1 end] {
+            set k [expr {$part * $slots + $slot}]
+            set shift [expr {2.0 * acos(-1) * ($after - $before) / $period}]
+            lappend gammas [::cartune::isf $shift [expr {2.0 * $charge}] $chargeMax]
+            set instant [expr {$start + (1 + $slot * $spacing) * $period + $k * $period / $phaseCount + 10e-12}]
+            # average on the circle, because the two runs can straddle an edge
+            lappend phases [::cartune::phase_mean [list \
+                [::cartune::phase_of [dict get $edges plus] $instant] \
+                [::cartune::phase_of [dict get $edges minus] $instant]]]
+            incr slot
+        }
     }
     return [::cartune::resample $phases $gammas $phaseCount]
 }
 
-# Frozen-point noise with every ring node and the rail held
+# Frozen-point noise with every ring node and the rail held, a share of the phases a deck
 proc frozen_noise {band vct reference} {
-    global folder holders offset phaseCount
-    set lines [list ".param vct_set=$vct band=$band" "vvct_ac vct_ac 0 dc 0 ac 1"]
-    set index 0
-    foreach node $holders value [lindex [dict get $reference samples] 0] {
-        incr index
-        lappend lines "vhold$index xdut.$node 0 dc $value" "hsense$index sense$index 0 vhold$index 1"
-    }
-    lappend lines ".control" "set filetype=ascii"
-    for {set k 0} {$k < $phaseCount} {incr k} {
+    global folder holders offset phaseCount frozenParts
+    set slots [expr {$phaseCount / $frozenParts}]
+    set decks {}
+    for {set part 0} {$part < $frozenParts} {incr part} {
+        set first [expr {$part * $slots}]
+        set lines [list ".param vct_set=$vct band=$band" "vvct_ac vct_ac 0 dc 0 ac 1"]
         set index 0
-        foreach value [lindex [dict get $reference samples] $k] {
+        foreach node $holders value [lindex [dict get $reference samples] $first] {
             incr index
-            lappend lines "alter vhold$index dc = $value"
+            lappend lines "vhold$index xdut.$node 0 dc $value" "hsense$index sense$index 0 vhold$index 1"
         }
-        for {set h 1} {$h <= [llength $holders]} {incr h} {
-            lappend lines "noise v(sense$h) vvct lin 1 $offset $offset 1" \
-                "write noise_${k}_$h.raw" "destroy all"
+
+        # With the ring held off balance, plain Newton and gmin stepping fail at
+        # nearly every phase, so each operating point starts with source stepping.
+        lappend lines ".control" "optran 0 0 1 100n 10u 0" "set filetype=ascii"
+        for {set k $first} {$k < $first + $slots} {incr k} {
+            set index 0
+            foreach value [lindex [dict get $reference samples] $k] {
+                incr index
+                lappend lines "alter vhold$index dc = $value"
+            }
+            for {set h 1} {$h <= [llength $holders]} {incr h} {
+                lappend lines "noise v(sense$h) vvct lin 1 $offset $offset 1" \
+                    "write noise_${k}_$h.raw" "destroy all"
+            }
+            lappend lines "noise v(vct) vvct lin 1 $offset $offset 1" "write noise_${k}_vct.raw" "destroy all"
         }
-        lappend lines "noise v(vct) vvct lin 1 $offset $offset 1" "write noise_${k}_vct.raw" "destroy all"
+        lappend lines ".endc"
+        set path [deck frozen_$part "cartune frozen-point noise" [join $lines \n]]
+
+        # the AC input must sit on vvct itself
+        set text [::cartune::read_file $path]
+        regsub {vvct vct_src 0 \{vct_set\}} $text {vvct vct_src 0 dc {vct_set} ac 1} text
+        ::cartune::write_file $path $text
+        lappend decks $path
     }
-    lappend lines ".endc"
-    set path [deck frozen "cartune frozen-point noise" [join $lines \n]]
-    # the AC input must sit on vvct itself
-    set text [::cartune::read_file $path]
-    regsub {vvct vct_src 0 \{vct_set\}} $text {vvct vct_src 0 dc {vct_set} ac 1} text
-    ::cartune::write_file $path $text
-    say "frozen-point .noise at $phaseCount phases, [llength $holders] held nodes"
-    ::cartune::ngspice $folder $path
+    say "frozen-point .noise at $phaseCount phases, [llength $holders] held nodes, $frozenParts decks"
+    ::cartune::run_all $folder $decks [::cartune::jobs]
 }
 
 # Which noise path a device belongs to

@@ -9,7 +9,7 @@ proc point_deck {header netlist band vct} {
     append body "\n.param vct_set=$vct band=$band\n"
     append body ".ic v(xdut.tap)=0\n"
     append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
-    append body "tran 50p 45n 15n\nwrdata [wave_name $band $vct] v(clk_out)\n.endc"
+    append body "tran 50p 35n 15n\nwrdata [wave_name $band $vct] v(clk_out)\n.endc"
     return [::cartune::compose "cartune tuning point, band $band, vct $vct V" $header $netlist $body]
 }
 
@@ -50,7 +50,7 @@ proc sweep {folder header netlist controls vdd} {
         foreach vct $controls {
             set wave [::cartune::read_table [file join $folder [wave_name $band $vct]]]
             set frequency [::cartune::frequency [::cartune::column $wave time] \
-                [::cartune::column $wave v(clk_out)] [expr {0.5 * $vdd}] 20e-9]
+                [::cartune::column $wave v(clk_out)] [expr {0.5 * $vdd}] 15e-9]
             dict set table $band $vct $frequency
         }
     }
@@ -99,7 +99,7 @@ proc main {arguments} {
         set controls {}
         for {set k 0} {$k <= 16} {incr k} {lappend controls [format %.2f [expr {0.05 * $k}]]}
     } else {
-        set controls {0.1 0.2 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.7}
+        set controls {0.1 0.2 0.3 0.4 0.5 0.6 0.7}
     }
     set table [sweep $folder $header $netlist $controls $vdd]
 
