@@ -582,3 +582,88 @@ proc ::cartune::phase_mean {phases} {
     # a tiny negative angle wraps to exactly 1.0 in floating point
     return [expr {$mean >= 1.0 ? 0.0 : $mean}]
 }
+
+# Phase noise at an offset from rising-edge times, in dBc/Hz
+#
+# The density of the period deviations is averaged over Hann-windowed
+# segments that overlap by half, and over the bins from offset/span to
+# offset*span. That average holds only where the deviations are white, as
+# they are where L falls as 1/f^2, so keep the band inside that region.
+proc ::cartune::pn_from_edges {edges offset {span 2.0}} {
+    if {![string is double -strict $offset] || $offset <= 0} {
+        error "pn from edges: offset '$offset' is not a positive frequency"
+    }
+    if {![string is double -strict $span] || $span <= 1} {
+        error "pn from edges: span '$span' must be above 1"
+    }
+    foreach t $edges {
+        if {![string is double -strict $t]} {
+            error "pn from edges: '$t' is not an edge time"
+        }
+    }
+    if {[llength $edges] < 3} {
+        error "pn from edges: only [llength $edges] edges"
+    }
+
+    # take the periods and their mean
+    set periods {}
+    set index 0
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        incr index
+        if {$b <= $a} {
+            error "pn from edges: edge $index at $b s does not come after $a s"
+        }
+        lappend periods [expr {$b - $a}]
+    }
+    set carrier [expr {1.0 / [mean $periods]}]
+    if {$offset * $span >= 0.5 * $carrier} {
+        error "pn from edges: the band reaches past half the carrier"
+    }
+
+    # size the segments so that the bins lie a quarter of the offset apart
+    set length [expr {int(round(4.0 * $carrier / $offset))}]
+    set step [expr {$length / 2}]
+    set segments [expr {([llength $periods] - $length) / $step + 1}]
+    if {[llength $periods] < $length || $segments < 4} {
+        error "pn from edges: [llength $edges] edges give fewer than 4 segments of $length periods"
+    }
+    set first [expr {int(ceil($length * $offset / $span / $carrier))}]
+    set last [expr {int(floor($length * $offset * $span / $carrier))}]
+    set pi [expr {acos(-1)}]
+    set window {}
+    set windowPower 0.0
+    for {set n 0} {$n < $length} {incr n} {
+        set w [expr {0.5 - 0.5 * cos(2.0 * $pi * $n / $length)}]
+        lappend window $w
+        set windowPower [expr {$windowPower + $w * $w}]
+    }
+
+    # sum the bin powers of every segment (Goertzel)
+    set total 0.0
+    for {set s 0} {$s < $segments} {incr s} {
+        set segment [lrange $periods [expr {$s * $step}] [expr {$s * $step + $length - 1}]]
+        set average [mean $segment]
+        set weighted [lmap p $segment w $window {expr {($p - $average) * $w}}]
+        for {set k $first} {$k <= $last} {incr k} {
+            set coefficient [expr {2.0 * cos(2.0 * $pi * $k / $length)}]
+            set s1 0.0
+            set s2 0.0
+            foreach x $weighted {
+                set s0 [expr {$x + $coefficient * $s1 - $s2}]
+                set s2 $s1
+                set s1 $s0
+            }
+            set total [expr {$total + $s1 * $s1 + $s2 * $s2 - $coefficient * $s1 * $s2}]
+        }
+    }
+
+    # one-sided density of the deviations in s^2/Hz, sampled once a period
+    set density [expr {2.0 * $total / ($segments * ($last - $first + 1) * $carrier * $windowPower)}]
+    if {$density <= 0} {
+        error "pn from edges: the edges carry no jitter"
+    }
+
+    # L = S_phi/2, S_phi = (2 pi f0)^2 S_x, S_x = S_d/(2 sin(pi f/f0))^2 because d[n] = x[n+1] - x[n]
+    set convert [expr {0.5 * pow(2.0 * $pi * $carrier, 2) / pow(2.0 * sin($pi * $offset / $carrier), 2)}]
+    return [dbc [expr {$convert * $density}]]
+}

@@ -336,4 +336,73 @@ test phase-mean-empty "no phases fail" -body {
     ::cartune::phase_mean {}
 } -returnCodes error -match glob -result {phase mean: empty*}
 
+# Rising edges of a clock whose half periods take Gaussian jitter
+#
+# Each half period gets a share of the period variance sigma^2, half of it
+# for a correct model and all of it for one that counts the variance twice.
+proc edge_train {count period sigma duty share seed} {
+    expr {srand($seed)}
+    set pi [expr {acos(-1)}]
+    set spread [expr {$sigma * sqrt($share)}]
+    set high [expr {$duty * $period}]
+    set low [expr {(1.0 - $duty) * $period}]
+    set t 0.0
+    set edges [list $t]
+    for {set n 0} {$n < $count} {incr n} {
+        set radius [expr {$spread * sqrt(-2.0 * log(1.0 - rand()))}]
+        set angle [expr {2.0 * $pi * rand()}]
+        set t [expr {$t + $high + $radius * cos($angle)}]
+        set t [expr {$t + $low + $radius * sin($angle)}]
+        lappend edges $t
+    }
+    return $edges
+}
+
+# L at 1 MHz of 0.67 ps period jitter on a 500 MHz clock
+set jitterSigma 0.67e-12
+set jitterExpected [expr {10.0 * log10($jitterSigma ** 2 * 500e6 ** 3 / 1e12)}]
+
+test pn-edges-known "period jitter of 0.67 ps gives sigma^2 f0^3 / df^2 within 0.3 dB" -body {
+    set edges [edge_train 600000 2e-9 $jitterSigma 0.5 0.5 11]
+    set error [expr {[::cartune::pn_from_edges $edges 1e6] - $jitterExpected}]
+    puts [format "pn-edges-known: %+.3f dB from %.2f dBc/Hz" $error $jitterExpected]
+    expr {abs($error) < 0.3}
+} -result 1
+
+test pn-edges-unequal "40 % high and 60 % low give the same L" -body {
+    set edges [edge_train 600000 2e-9 $jitterSigma 0.4 0.5 12]
+    set error [expr {[::cartune::pn_from_edges $edges 1e6] - $jitterExpected}]
+    puts [format "pn-edges-unequal: %+.3f dB from %.2f dBc/Hz" $error $jitterExpected]
+    expr {abs($error) < 0.3}
+} -result 1
+
+test pn-edges-doubled "the period variance on each half period reads 3 dB high" -body {
+    set edges [edge_train 600000 2e-9 $jitterSigma 0.4 1.0 13]
+    set error [expr {[::cartune::pn_from_edges $edges 1e6] - $jitterExpected}]
+    puts [format "pn-edges-doubled: %+.3f dB from %.2f dBc/Hz" $error $jitterExpected]
+    expr {abs($error - 10.0 * log10(2.0)) < 0.3}
+} -result 1
+
+test pn-edges-perfect "a clock without jitter reads below -200 dBc/Hz" -body {
+    set edges {}
+    for {set n 0} {$n <= 20000} {incr n} {lappend edges [expr {$n * 2e-9}]}
+    expr {[::cartune::pn_from_edges $edges 1e6] < -200}
+} -result 1
+
+test pn-edges-few "too few edges for four segments fail" -body {
+    ::cartune::pn_from_edges [edge_train 4000 2e-9 $jitterSigma 0.5 0.5 14] 1e6
+} -returnCodes error -match glob -result {pn from edges: 4001 edges give fewer than 4 segments*}
+
+test pn-edges-order "edge times that do not increase fail" -body {
+    set edges [edge_train 20000 2e-9 $jitterSigma 0.5 0.5 15]
+    lset edges 100 [lindex $edges 99]
+    ::cartune::pn_from_edges $edges 1e6
+} -returnCodes error -match glob -result {pn from edges: edge 100 at * does not come after*}
+
+test pn-edges-garbled "a word among the edge times fails" -body {
+    set edges [edge_train 20000 2e-9 $jitterSigma 0.5 0.5 16]
+    lset edges 500 2.0e-9x
+    ::cartune::pn_from_edges $edges 1e6
+} -returnCodes error -result {pn from edges: '2.0e-9x' is not an edge time}
+
 cleanupTests
