@@ -16,7 +16,8 @@ export PDK PYTHON_EXE
 CELLS := cartune_bias cartune_ring cartune_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-RUN = tclsh scripts/run.tcl
+FRONT_END = tclsh scripts/run.tcl
+RUN ?= build/signoff/cartune/spec
 LAYOUT := build/layout/cartune_ring.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONDITIONS = $(CORNER) $(TEMP) $(VDD) "$(PASSIVES)" $(VCT) $(BAND)
@@ -37,14 +38,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 # Benches by hand, at the conditions given on the command line
 sim op500 startup startup_short bias_start ring_osc buf_drive pnoise:
-	@$(RUN) check $@ $(CONDITIONS)
+	@$(FRONT_END) check $@ $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
-	@$(RUN) $@ $(CONDITIONS)
+	@$(FRONT_END) $@ $(CONDITIONS)
 
 tune:
-	@$(RUN) check table $(CONDITIONS)
+	@$(FRONT_END) check table $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
-	@$(RUN) table $(CONDITIONS)
+	@$(FRONT_END) table $(CONDITIONS)
 
 # Measurement tests, then the sign-off run
 test: unit signoff
@@ -79,8 +80,9 @@ pex: netlist gds
 	signoff extract signoff/ring.toml cartune_ring
 	@$(MAKE) --no-print-directory tune pnoise
 
+# Model parameters fitted to the tt tables of a signoff run
 model:
-	@echo "model: the SystemVerilog model is not built yet (listed in signoff/pending)"; exit 1
+	@tclsh scripts/fit_model.tcl $(RUN) model/cartune_params.svh
 
 clean:
 	rm -rf build spec
