@@ -164,7 +164,7 @@ configuration in `signoff/`.
 | `make netlist` | xschem netlists of the three leaf cells into `build/netlist/` |
 | `make layout` | draws the ring core (`layout/ring.tcl` in Magic) into `build/layout/cartune_ring.gds`, runs signoff's DRC on it and prints the project's own rule margins |
 | `make pex` | runs signoff's LVS and extraction of the ring core into `build/extracted/cartune_ring.spice`, then `make tune` and `make pnoise` on it |
-| `make model` | not built yet, it stops with a message |
+| `make model RUN=folder` | fits the SystemVerilog model to the tt tables of a signoff run (default `build/signoff/cartune/spec`) and writes `model/cartune_params.svh` |
 
 Once `make pex` has written the extracted ring, every bench run by hand uses
 it in place of the ring schematic, and says so in its first lines. `make tune`
@@ -189,6 +189,50 @@ the impulse sensitivity function and on cyclostationary noise). The loop
 filter's resistors are noiseless in this bench because their noise belongs to
 the PLL, which gets the tuning gain (`kvco_mhz_per_v`) instead.
 
+## Model
+
+`model/cartune.sv` is a timed real-number model of the macro for digital
+simulation. It has the macro's pins without the supplies, and `vct` is a
+`real`. Its frequency follows the ring's physical form
+
+f = K / (C0 + C_UNIT * band + C_var(vct))
+
+where C_var is a cubic in the depth of `vct` below the varactor knee and is
+zero above it. `model/cartune_params.svh` holds the fitted values and is
+included by the model. `make model` writes it from the tt tables of a signoff
+run, and its first line names that run. The fit sets C0 to 1, so K is the
+frequency of band 0 above the knee, and it searches the knee in 10 mV steps
+for the smallest largest residual. On the committed run every table point is
+met within 0.25 %, and the file lists each point against the fit.
+
+| Parameter | Meaning |
+|---|---|
+| `K` | frequency with C0 alone (Hz) |
+| `C0`, `C_UNIT` | fixed load and one band step, as shares of C0 |
+| `C_VAR1` to `C_VAR3`, `KNEE` | varactor polynomial and its knee (V) |
+| `L_DBC`, `L_OFFSET`, `F0` | phase-noise estimate, its offset and its carrier |
+| `T_START` | full swing after enable at tt (s) |
+| `DUTY` | high share of the period, 0.5 unless you override it |
+| `SEED` | jitter seed, which the plusarg `+seed=` overrides |
+
+Each period carries Gaussian jitter of variance SIGMA^2 = L * L_OFFSET^2 /
+F0^3, which gives a 1/f^2 spectrum with the committed L. The variance is split
+equally over the two half periods, because applying SIGMA^2 to each half would
+raise the phase noise by 3 dB. The same seed gives the same edges.
+
+While `en` is low, `clk_out` is 0. The first rising edge comes `T_START`
+after `en` rises. A `vct` outside 0 to 0.8 V is clamped with a warning, and an
+unknown `band` bit (x or z) drives `clk_out` to x, as does an unknown `en`.
+
+To run the model at one point, compile `benches/model_point.sv` with the model
+(`iverilog -g2012 -I model`) and give it `+band=`, `+vct=` and `+seed=`. It
+prints `freq_mhz`, the mean over 1000 periods after start-up. From Tcl,
+`::cartune::model_frequency` in `scripts/model_run.tcl` does the same and
+returns hertz. `::cartune::pn_from_edges` in `scripts/measure.tcl` measures L
+from a list of rising-edge times, and the model tests use it on 400000 of the
+model's own edges at 40 % duty, where it must agree with `L_DBC` within
+0.5 dB.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -196,8 +240,9 @@ the PLL, which gets the tuning gain (`kvco_mhz_per_v`) instead.
 | `xschem/` | leaf schematics, the Tcl and Python scripts that type out the regular ones, and the ring's size table |
 | `layout/` | the ring core's Magic script, the rhigh marker step, the rule-margin script and the layout picture script |
 | `spice/` | hand-written top level |
-| `benches/` | ngspice testbenches and the shared bench surroundings |
-| `scripts/` | Tcl measurement code, the command benches (`tune`, `pnoise`) and the hand-run front end |
-| `tests/` | tcltest cases for the measurement code and the rule-margin script, and the planted faults (`tests/faults/`) |
+| `benches/` | ngspice testbenches, the shared bench surroundings and the model's point bench |
+| `scripts/` | Tcl measurement code, the command benches (`tune`, `pnoise`), the hand-run front end, the model fit and the model runner |
+| `model/` | the SystemVerilog model and its fitted parameters |
+| `tests/` | tcltest cases for the measurement code, the rule-margin script, the model fit and the model (testbenches in `tests/model/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review and the notes on design failures |
