@@ -139,7 +139,8 @@ applies.
 ## Getting started
 
 You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module
-(`$PYTHON_EXE`, or else `python3`), tclsh 8.6 with tcllib, make, the IHP
+(`$PYTHON_EXE`, or else `python3`), tclsh 8.6 with tcllib, Icarus Verilog 13
+for the model, make, the IHP
 SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's
 sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
