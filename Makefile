@@ -85,8 +85,9 @@ pex: netlist gds
 plots:
 	tclsh doc/plots.tcl $(RUN) "$(RUN_NAME)"
 
+# Model parameters fitted to the tt tables of a signoff run
 model:
-	@echo "model: the SystemVerilog model is not built yet (listed in signoff/pending)"; exit 1
+	@tclsh scripts/fit_model.tcl $(RUN) model/cartune_params.svh
 
 clean:
 	rm -rf build spec
