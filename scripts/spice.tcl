@@ -184,13 +184,28 @@ proc ::cartune::surroundings {} {
         ".option method=gear reltol=1e-3 rshunt=1e12"] \n]
 }
 
+# Deck for one band and vct point, run from a kick at node 1
+proc ::cartune::point_deck {header netlist band vct wave} {
+    set body [surroundings]
+    append body "\n.param vct_set=$vct band=$band\n"
+    append body ".ic v(xdut.tap)=0\n"
+    append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
+    append body "tran 50p 35n 15n\nwrdata $wave v(clk_out)\n.endc"
+    return [compose "cartune tuning point, band $band, vct $vct V" $header $netlist $body]
+}
+
+# Frequency of a point deck's wave over its last 20 ns
+proc ::cartune::point_frequency {wave vdd} {
+    return [frequency [column $wave time] [column $wave v(clk_out)] [expr {0.5 * $vdd}] 15e-9]
+}
+
 # Run decks as separate ngspice processes, a few at a time
 proc ::cartune::run_all {folder decks {jobs 2} {progress {}}} {
     set pending $decks
     set running {}
     set outputs {}
     while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $pending]} {
+        while {[dict size $running] < $jobs && [llength $pending]} {
             set deck [lindex $pending 0]
             set pending [lrange $pending 1 end]
             set stem [file rootname $deck]

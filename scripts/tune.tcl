@@ -3,16 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-# Deck for one band and vct point
-proc point_deck {header netlist band vct} {
-    set body [::cartune::surroundings]
-    append body "\n.param vct_set=$vct band=$band\n"
-    append body ".ic v(xdut.tap)=0\n"
-    append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
-    append body "tran 50p 35n 15n\nwrdata [wave_name $band $vct] v(clk_out)\n.endc"
-    return [::cartune::compose "cartune tuning point, band $band, vct $vct V" $header $netlist $body]
-}
-
 proc wave_name {band vct} {
     return [format "tune_b%d_v%03d.txt" $band [expr {round($vct * 100)}]]
 }
@@ -36,7 +26,7 @@ proc sweep {folder header netlist controls vdd} {
     for {set band 0} {$band < 8} {incr band} {
         foreach vct $controls {
             set deck [file join $folder [file rootname [wave_name $band $vct]].sp]
-            ::cartune::write_file $deck [point_deck $header $netlist $band $vct]
+            ::cartune::write_file $deck [::cartune::point_deck $header $netlist $band $vct [wave_name $band $vct]]
             lappend decks $deck
         }
         dict set remaining $band [llength $controls]
@@ -49,9 +39,7 @@ proc sweep {folder header netlist controls vdd} {
     for {set band 0} {$band < 8} {incr band} {
         foreach vct $controls {
             set wave [::cartune::read_table [file join $folder [wave_name $band $vct]]]
-            set frequency [::cartune::frequency [::cartune::column $wave time] \
-                [::cartune::column $wave v(clk_out)] [expr {0.5 * $vdd}] 15e-9]
-            dict set table $band $vct $frequency
+            dict set table $band $vct [::cartune::point_frequency $wave $vdd]
         }
     }
     return $table
