@@ -99,16 +99,18 @@ proc label_port {name layer x y} {
 # Place a kit MOS by its diffusion corner
 # The generated cell is made once per size. Its contact columns, gates and gate
 # contact row come back in a dict so that the wiring can follow any size change.
-proc mos {kind x0 y0 finger_w l nf {gate top}} {
+# A cover below 100 shortens the source and drain contacts to that share of the
+# finger, centred, which cuts the sidewall between neighbouring Metal1 columns.
+proc mos {kind x0 y0 finger_w l nf {gate top} {cover 100}} {
     global mos_cache
     set finger_w [snap $finger_w]
-    set key "$kind $finger_w $l $nf $gate"
+    set key "$kind $finger_w $l $nf $gate $cover"
     if {![info exists mos_cache($key)]} {
         set topc [expr {$gate eq "top"}]
         set botc [expr {$gate eq "bottom"}]
         set params [dict create w $finger_w l $l nf $nf m 1 guard 0 \
             viasrc 0 viadrn 0 viagate 0 doports 1 topc $topc botc $botc \
-            full_metal 1 gate_ring 0 conn_gates 0]
+            full_metal 1 gate_ring 0 conn_gates 0 diffcov $cover]
         set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] $params]
         catch {set params [sg13g2::sg13_lv_${kind}_check $params]}
         set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$params]
@@ -140,8 +142,11 @@ proc mos {kind x0 y0 finger_w l nf {gate top}} {
     for {set i 0} {$i < $nf} {incr i} {
         lappend gates [expr {$origin_x + ($i + 0.5 - $nf / 2.0) * $pitch}]
     }
+    set contact_half [expr {max(($finger_w - 0.14) * $cover / 100.0, 0.16) / 2.0}]
+    set ymid [expr {$y0 + $finger_w / 2.0}]
     return [dict create columns $columns gates $gates x0 $x0 x1 [expr {$x0 + $width}] \
-        y0 $y0 y1 [expr {$y0 + $finger_w}] gy [expr {$origin_y + $gate_y}] width $width]
+        y0 $y0 y1 [expr {$y0 + $finger_w}] gy [expr {$origin_y + $gate_y}] width $width \
+        c0 [expr {$ymid - $contact_half}] c1 [expr {$ymid + $contact_half}]]
 }
 
 proc mos_width {l nf} {
@@ -152,9 +157,9 @@ proc mos_width {l nf} {
 proc column_to {device index y} {
     set x [lindex [dict get $device columns] $index]
     if {$y < [dict get $device y0]} {
-        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[dict get $device y0] + 0.2}]
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [dict get $device c1]
     } else {
-        rect metal1 [expr {$x - 0.13}] [expr {[dict get $device y1] - 0.2}] [expr {$x + 0.13}] $y
+        rect metal1 [expr {$x - 0.13}] [dict get $device c0] [expr {$x + 0.13}] $y
     }
 }
 
@@ -196,6 +201,9 @@ set groups {
 
 set x_out 0.6
 set x_dev 1.3
+# Short source and drain contacts keep the ring nodes off the neighbouring columns
+set inv_cover 25
+set varactor_cover 20
 set widest 0
 foreach group $groups {
     lassign $group net role count
@@ -278,7 +286,7 @@ set x_far [expr {$cap_x - $cap_plate / 2.0 + 0.9}]
 
 # Draw one stage tile; a dummy ties every terminal to its supply
 proc stage_tile {tx stage} {
-    global dev groups x_out x_dev row_y strap_y strips inv_n_y inv_p_y rail_y rail_h \
+    global dev groups x_out x_dev inv_cover varactor_cover row_y strap_y strips inv_n_y inv_p_y rail_y rail_h \
         track_y vrail_tie_y0 well_y1 x_in_of
     set dummy [expr {$stage == 0}]
 
@@ -287,10 +295,10 @@ proc stage_tile {tx stage} {
     set nf_p [dict get $dev(inv_p) ng]
     set w_n [expr {[dict get $dev(inv_n) w] / $nf_n}]
     set w_p [expr {[dict get $dev(inv_p) w] / $nf_p}]
-    set n [mos nmos [expr {$tx + $x_dev}] $inv_n_y $w_n [dict get $dev(inv_n) l] $nf_n top]
+    set n [mos nmos [expr {$tx + $x_dev}] $inv_n_y $w_n [dict get $dev(inv_n) l] $nf_n top $inv_cover]
     set center [expr {([dict get $n x0] + [dict get $n x1]) / 2.0}]
     set p_width [mos_width [dict get $dev(inv_p) l] $nf_p]
-    set p [mos pmos [expr {$center - $p_width / 2.0}] $inv_p_y $w_p [dict get $dev(inv_p) l] $nf_p bottom]
+    set p [mos pmos [expr {$center - $p_width / 2.0}] $inv_p_y $w_p [dict get $dev(inv_p) l] $nf_p bottom $inv_cover]
     set rail_n_top [expr {$rail_y(r1) + $rail_h}]
 
     if {$dummy} {
@@ -300,10 +308,10 @@ proc stage_tile {tx stage} {
         foreach i [columns_of $p 1] {column_to $p $i $vrail_tie_y0}
         set first_n [lindex [dict get $n columns] 0]
         gate_bar $n [expr {$first_n - 0.13}] $first_n
-        rect metal1 [expr {$first_n - 0.13}] [expr {[dict get $n y1] - 0.2}] [expr {$first_n + 0.13}] [expr {[dict get $n gy] + 0.08}]
+        rect metal1 [expr {$first_n - 0.13}] [dict get $n c0] [expr {$first_n + 0.13}] [expr {[dict get $n gy] + 0.08}]
         set first_p [lindex [dict get $p columns] 0]
         gate_bar $p [expr {$first_p - 0.13}] $first_p
-        rect metal1 [expr {$first_p - 0.13}] [expr {[dict get $p gy] - 0.08}] [expr {$first_p + 0.13}] [expr {[dict get $p y0] + 0.2}]
+        rect metal1 [expr {$first_p - 0.13}] [expr {[dict get $p gy] - 0.08}] [expr {$first_p + 0.13}] [dict get $p c1]
         return
     }
 
@@ -338,7 +346,7 @@ proc stage_tile {tx stage} {
         set nf [expr {$count * $ng}]
         set w [expr {[dict get $dev($role) w] / $ng}]
         set l [dict get $dev($role) l]
-        set v [mos nmos [expr {$tx + $x_dev}] $row_y($row) $w $l $nf none]
+        set v [mos nmos [expr {$tx + $x_dev}] $row_y($row) $w $l $nf none $varactor_cover]
         set y [expr {$row_y($row) + $w / 2.0}]
         foreach x [dict get $v columns] {
             vias $x $y 1 3
