@@ -189,14 +189,16 @@ load cartune_ring
 set port_index 0
 
 # Size the stage tile
-# Varactor rows from the bottom up, with the side of their poly strip. Facing
-# strips of a pair of rows merge into one, so the node carries three strips.
+# Varactor rows from the bottom up
+# The rows abut at twice the gate extension, so the gates of each finger column
+# merge across the gaps. The one-finger row leaves the second column short, so
+# it goes at the bottom, away from the gate bar on top.
 set groups {
-    {bk2 unit 2 top}
-    {bk2 unit 2 bottom}
-    {bk1 unit 2 top}
-    {bk0 unit 1 bottom}
-    {vct fine 2 top}
+    {bk0 unit 1}
+    {vct fine 2}
+    {bk1 unit 2}
+    {bk2 unit 2}
+    {bk2 unit 2}
 }
 
 set x_out 0.6
@@ -227,26 +229,19 @@ set rail_h 0.6
 set y 0.0
 set rail_y(r0) $y
 set y [expr {$y + $rail_h + 0.6}]
+set row_gap 0.36
 set row 0
-set strips {}
 foreach group $groups {
-    lassign $group net role count side
+    lassign $group net role count
     set w [expr {[dict get $dev($role) w] / [dict get $dev($role) ng]}]
-    if {$side eq "bottom"} {
-        set y [expr {$y - 0.6 + 0.46}]
-        lappend strips [expr {$y - 0.23}]
-    }
     set row_y($row) $y
     lappend strap_y($net) [expr {$y + $w / 2.0}]
-    set y [expr {$y + $w}]
-    if {$side eq "top"} {
-        lappend strips [expr {$y + 0.23}]
-    }
-    set y [expr {$y + 0.6}]
+    set y [expr {$y + $w + $row_gap}]
     incr row
 }
-set strips [lsort -real -unique $strips]
-set rail_y(r1) [expr {$y + 0.27 - 0.1}]
+# The gate bar sits on top, so the out riser starts at the varactors' upper edge
+set gate_bar_y [expr {$y - $row_gap + 0.25}]
+set rail_y(r1) [expr {$gate_bar_y + 0.45}]
 set y [expr {$rail_y(r1) + $rail_h + 0.5}]
 set inv_n_y $y
 set inv_n_w [expr {[dict get $dev(inv_n) w] / [dict get $dev(inv_n) ng]}]
@@ -286,7 +281,7 @@ set x_far [expr {$cap_x - $cap_plate / 2.0 + 0.9}]
 
 # Draw one stage tile; a dummy ties every terminal to its supply
 proc stage_tile {tx stage} {
-    global dev groups x_out x_dev inv_cover varactor_cover row_y strap_y strips inv_n_y inv_p_y rail_y rail_h \
+    global dev groups x_out x_dev inv_cover varactor_cover row_y strap_y gate_bar_y inv_n_y inv_p_y rail_y rail_h \
         track_y vrail_tie_y0 well_y1 x_in_of
     set dummy [expr {$stage == 0}]
 
@@ -339,9 +334,9 @@ proc stage_tile {tx stage} {
 
     # Place the varactor rows
     set row 0
-    set strap_at {}
+    set right 0
     foreach group $groups {
-        lassign $group net role count side
+        lassign $group net role count
         set ng [dict get $dev($role) ng]
         set nf [expr {$count * $ng}]
         set w [expr {[dict get $dev($role) w] / $ng}]
@@ -351,20 +346,14 @@ proc stage_tile {tx stage} {
         foreach x [dict get $v columns] {
             vias $x $y 1 3
         }
-        set strip [expr {$side eq "top" ? [dict get $v y1] + 0.23 : [dict get $v y0] - 0.23}]
-        set right [expr {[lindex [dict get $v gates] end] + $l / 2.0}]
-        if {![dict exists $strap_at $strip] || [dict get $strap_at $strip] < $right} {
-            dict set strap_at $strip $right
-        }
+        set right [expr {max($right, [lindex [dict get $v gates] end] + $l / 2.0)}]
         incr row
     }
 
-    # Join each strip's fingers and contact it at the out riser
-    dict for {strip right} $strap_at {
-        rect poly [expr {$out_x - 0.15}] [expr {$strip - 0.15}] $right [expr {$strip + 0.15}]
-        pad pc $out_x $strip 0.08
-        vias $out_x $strip 1 2
-    }
+    # Join the finger columns above the rows and contact them at the out riser
+    rect poly [expr {$out_x - 0.15}] [expr {$gate_bar_y - 0.15}] $right [expr {$gate_bar_y + 0.15}]
+    pad pc $out_x $gate_bar_y 0.08
+    vias $out_x $gate_bar_y 1 2
     return [list $n $p]
 }
 
@@ -399,7 +388,7 @@ proc input_of {stage} {
 
 # Draw ring tracks of equal length and the risers into them
 puts "ring: routing ring nodes"
-set riser_bottom [expr {[lindex $strips 0] - 0.2}]
+set riser_bottom [expr {$gate_bar_y - 0.2}]
 set riser_top [expr {$cap_y + 0.2}]
 set track_length [expr {2 * $pitch + $x_in - $x_out}]
 foreach stage {1 2 3 4 5} {
