@@ -204,7 +204,7 @@ set groups {
 set x_out 0.6
 set x_dev 1.3
 # Short source and drain contacts keep the ring nodes off the neighbouring columns
-set inv_cover 25
+set inv_cover 10
 set varactor_cover 20
 set widest 0
 foreach group $groups {
@@ -390,16 +390,14 @@ proc input_of {stage} {
 puts "ring: routing ring nodes"
 set riser_bottom [expr {$gate_bar_y - 0.2}]
 set riser_top [expr {$cap_y + 0.2}]
-set track_length [expr {2 * $pitch + $x_in - $x_out}]
 foreach stage {1 2 3 4 5} {
     set node [node_of $stage]
     set target [expr {$stage == 5 ? 1 : $stage + 1}]
     set from [expr {$tile_x($stage) + $x_out}]
     set to [expr {$tile_x($target) + $x_in}]
     set y $track_y($node)
-    # Lengthen short tracks at their right end, away from the end block
     set left [expr {min($from, $to) - 0.15}]
-    set right [expr {$left + $track_length + 0.3}]
+    set right [expr {max($from, $to) + 0.15}]
     hbar metal3 $left $right $y 0.3
     set track_span($node) [list $left $right]
 
@@ -422,12 +420,14 @@ load $res_cell
 findlabel R1
 set res_half [lindex [box values] 1]
 load cartune_ring
+# Keep the top plate contact to one TopMetal1 width at the riser side, so the
+# ring node carries no wide TopMetal1 plate over the far plate's margin
 set cap_params [dict merge [sg13g2::cap_cmim_defaults] [dict create \
-    w [dict get $cap_size w] l [dict get $cap_size l] doports 1]]
+    w [dict get $cap_size w] l [dict get $cap_size l] doports 1 ccov +40]]
 catch {set cap_params [sg13g2::cap_cmim_check $cap_params]}
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim {*}$cap_params]
-set cap_half_w [expr {[dict get $cap_size w] / 2.0}]
-set cap_half_l [expr {[dict get $cap_size l] / 2.0}]
+set contact_w [expr {([dict get $cap_size w] - 0.4) * 0.4}]
+set contact_right [expr {-[dict get $cap_size w] / 2.0 + 0.2 + $contact_w}]
 
 set lane 0
 set res_right 0
@@ -439,11 +439,10 @@ for {set position 1} {$position < $tile_count - 1} {incr position} {
     set cx [expr {$tx + $cap_x}]
 
     # Bridge the out riser to the capacitor top plate on TopMetal1
-    rect metal6 [expr {$out_x - 0.82}] [expr {$cap_y - 0.82}] $cx [expr {$cap_y + 0.82}]
-    rect metal6 [expr {$cx - $cap_half_w}] [expr {$cap_y - $cap_half_l}] \
-        [expr {$cx + $cap_half_w}] [expr {$cap_y + $cap_half_l}]
+    rect metal6 [expr {$out_x - 0.82}] [expr {$cap_y - $contact_w / 2.0}] \
+        [expr {$cx + $contact_right}] [expr {$cap_y + $contact_w / 2.0}]
 
-    # Stage 1 feeds the buffer, so its tile keeps the plate metal but no capacitor
+    # Stage 1 feeds the buffer, so its tile keeps the bridge metal but no capacitor
     if {$stage == 1} continue
 
     box values 0 0 0 0
