@@ -245,17 +245,18 @@ set rail_y(r1) [expr {$gate_bar_y + 0.45}]
 set y [expr {$rail_y(r1) + $rail_h + 0.5}]
 set inv_n_y $y
 set inv_n_w [expr {[dict get $dev(inv_n) w] / [dict get $dev(inv_n) ng]}]
-# A wide track pitch keeps the ring nodes from coupling unequally
-set track_pitch 1.2
+# Share track rows between ring tracks whose spans do not overlap
+# With the tiles in the order 1 5 2 4 3, tap and n3 fit on one row and n4 and
+# n5 on another, so three rows at a wide pitch carry the five nodes. The row of
+# n2, which spans the most tracks, lies at the edge of the band.
+set track_pitch 1.5
 set track_y0 [expr {$inv_n_y + $inv_n_w + 0.22 + 0.75}]
-set nodes {tap n2 n3 n4 n5}
-set index 0
-foreach node $nodes {
+set track_row {n2 0 tap 1 n3 1 n4 2 n5 2}
+dict for {node index} $track_row {
     set track_y($node) [expr {$track_y0 + $index * $track_pitch}]
-    incr index
 }
 set inv_p_w [expr {[dict get $dev(inv_p) w] / [dict get $dev(inv_p) ng]}]
-set inv_p_y [expr {$track_y(n5) + 0.75 + 0.22}]
+set inv_p_y [expr {$track_y0 + 2 * $track_pitch + 0.75 + 0.22}]
 set well_y0 [expr {$inv_p_y - 0.22 - 0.5}]
 set vrail_tie_y0 [expr {$inv_p_y + $inv_p_w + 0.5}]
 set vrail_tie_y1 [expr {$vrail_tie_y0 + 1.0}]
