@@ -216,7 +216,7 @@ foreach role {inv_n inv_p} {
     set widest [expr {max($widest, [mos_width [dict get $dev($role) l] [dict get $dev($role) ng]])}]
 }
 set cap_plate [expr {[dict get $cap_size w] + 1.2}]
-# Leave the TopMetal1 space (1.64 um) between a plate and the next riser pad
+# Leave the MIM space to TopMetal1 (0.6 um) and the far plate space to the next riser pad
 set widest [expr {max($widest, $cap_plate + 0.8)}]
 set pitch [snap [expr {$x_dev + $widest + 0.7}]]
 set tile_count 7
@@ -387,7 +387,7 @@ proc input_of {stage} {
     return [node_of [expr {$stage == 1 ? 5 : $stage - 1}]]
 }
 
-# Draw ring tracks of equal length and the risers into them
+# Draw the ring tracks and the risers into them
 puts "ring: routing ring nodes"
 set riser_bottom [expr {$gate_bar_y - 0.2}]
 set riser_top [expr {$cap_y + 0.2}]

@@ -1,8 +1,8 @@
 # Layout: drawn ring core
 
-layout/ring.tcl passes signoff's DRC and LVS in its first and second cuts. The
-failures met on the way are listed below, and the wiring on each ring node is
-still above its budget.
+layout/ring.tcl passes signoff's DRC and LVS in all three cuts. The failures
+met on the way are listed below. The first two cuts left the wiring on each
+ring node above its 15 fF budget, and the third cut meets it.
 
 ## A lengthened track shorted n5 to mid
 
@@ -89,3 +89,105 @@ r3 rail, so one resistor end was left open (LVS). A short tie extends r3 to the
 leftmost resistor end, and it overlaps the rail, because two abutting tie rails
 leave a 0.04 um Metal1 notch (M1.b). The resistor drops to r3 now overlap the
 rail by 0.3 um for the same reason where a resistor ends under the rail join.
+
+## Third cut
+
+The third cut brings every ring node within the 15 fF budget. The figures are
+the sums over build/extracted/cartune_ring.spice from `signoff extract
+signoff/ring.toml cartune_ring` on the third-cut GDS, and signoff's DRC and LVS
+pass on the same GDS.
+
+| Node | Second cut (fF) | Third cut (fF) |
+|---|---|---|
+| tap | 23.61 | 14.28 |
+| n2 | 24.62 | 14.76 |
+| n3 | 24.32 | 13.82 |
+| n4 | 24.60 | 14.78 |
+| n5 | 24.66 | 13.67 |
+| vrail | 66.90 | 51.91 |
+
+The five nodes agree within 1.11 fF. n3 and n5 are the lowest, because their
+tracks span one tile. The cell shrinks to 113.36 um by 45.52 um, and
+`layout/rules.tcl` reports a worst tie distance of 5.87 um and Metal1, Metal2
+and Metal3 margins of 0.30, 1.36 and 1.22 um.
+
+Less wiring raises the frequency. With the third-cut extraction, `signoff sim
+signoff/cartune.toml sim --corner tt` gives 525.2 MHz at band 3 and `vct`
+0.35 V (504.7 MHz in the second cut). `op500` run with `--samples 0` finds
+500 MHz at `vct` 0.331 V in band 7 at ff_hot (0.269 V, band 6 before) and at
+0.256 V in band 0 at ss_cold (0.341 V, band 0 before). ff_hot now needs the
+top band, and ss_cold sits 0.056 V above the 0.2 V limit of the row.
+
+Each change below is listed with its saving on n3, from the same extraction
+flow run after each step.
+
+| Change | n3 after (fF) | Saving (fF) |
+|---|---|---|
+| Short source and drain contacts | 17.90 | 6.42 |
+| Merged varactor gate columns | 17.22 | 0.68 |
+| Gate bar on top of the varactors | 16.17 | 1.05 |
+| Single-width MIM contact, tracks at own length, shorter inverter contacts | 14.15 | 2.02 |
+| Shared track rows at 1.5 um | 13.82 | 0.33 |
+
+Short contacts. The Metal1 drain columns of the inverters ran the whole 4 um
+finger at 0.25 to 0.32 um from the source columns. The extractor's sidewall
+term at that space is 110 to 150 aF/um, so each drain column carried 0.85 fF
+(NMOS) to 1.14 fF (PMOS), about 6 fF per node. The generator's `diffcov`
+parameter now centres the source and drain contacts on 10 % of the finger in
+the inverters (one 0.4 um landing) and 20 % in the varactors, and the source
+columns stop at their contact. The ring runs from a current source, so the
+added source and drain spreading resistance of a few ohms costs no frequency
+that matters. The short varactor contacts also cut the fringe between the
+bank Metal1 columns and the gate poly.
+
+Merged gate columns. The varactor rows abut at 0.36 um, twice the gate
+extension, so the two finger columns of each stage are continuous poly through
+all five rows. One poly bar joins them and carries the only contact, in place
+of three strips. The one-finger bk0 row is at the bottom, where the second
+column may end.
+
+Gate bar on top. The bar sits above the top row next to the r1 rail, so the
+out riser starts at the varactors' upper edge. This shortens the Metal2 riser
+by 10.5 um.
+
+MIM contact. The capacitor's top contact covers 40 % of the plate width at
+the riser side (`ccov +40`, 1.84 um of TopMetal1), and the TopMetal1 bridge
+ends there. The 5 um TopMetal1 plate over the far plate's Metal5 margin is
+gone, which removes about 0.5 fF to the far plate and 0.2 fF to vss. The
+stage 1 tile carries the same bridge without a capacitor.
+
+Track length. Each ring track now ends at its own riser and input, instead of
+being padded to the two-tile length. The nodes with one-tile spans (n3, n5)
+drop by about 0.7 fF, and the spread stays within 2 fF.
+
+Shared track rows. The tracks of tap and n3, and of n4 and n5, do not overlap
+along the row, so each pair shares one row. Three rows at 1.5 um pitch replace
+five rows at 1.2 um. This lowers the coupling between tracks and the band
+height by 1.8 um, which also shortens every riser and input column. The n2
+track, which overlaps the most others, lies at the edge of the band.
+
+### What is left
+
+A split extraction of n4 (every cut of the node removed and each piece named)
+gives 14.6 fF in these parts:
+
+| Part | Wiring (fF) |
+|---|---|
+| Varactor poly (gate columns and bar) | 5.47 |
+| Input gate poly of the next inverter | 2.08 |
+| Metal2 riser and drain bars | 1.95 |
+| Metal1 drain columns and input gate bars | 2.43 |
+| Metal3 track | 1.47 |
+| TopMetal1 bridge | 0.99 |
+| Metal4 and Metal5 landings | 0.16 |
+
+The varactor poly is now the largest part. Magic counts the edge between a
+gate and its field poly as poly perimeter at 44.5 aF/um, so the 18 gate ends
+of nine 2 um fingers carry about 1.6 fF whatever the poly shape. Halving it
+would need fewer, wider varactor fingers, which is a change of device size.
+
+## Failures met in the third cut
+
+None. Every step passed signoff's DRC and LVS at its first run, and the
+planted exchange of the stage 2 and 4 outputs (tests/faults) still applies and
+fails LVS.
