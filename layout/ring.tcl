@@ -99,16 +99,18 @@ proc label_port {name layer x y} {
 # Place a kit MOS by its diffusion corner
 # The generated cell is made once per size. Its contact columns, gates and gate
 # contact row come back in a dict so that the wiring can follow any size change.
-proc mos {kind x0 y0 finger_w l nf {gate top}} {
+# A cover below 100 shortens the source and drain contacts to that share of the
+# finger, centred, which cuts the sidewall between neighbouring Metal1 columns.
+proc mos {kind x0 y0 finger_w l nf {gate top} {cover 100}} {
     global mos_cache
     set finger_w [snap $finger_w]
-    set key "$kind $finger_w $l $nf $gate"
+    set key "$kind $finger_w $l $nf $gate $cover"
     if {![info exists mos_cache($key)]} {
         set topc [expr {$gate eq "top"}]
         set botc [expr {$gate eq "bottom"}]
         set params [dict create w $finger_w l $l nf $nf m 1 guard 0 \
             viasrc 0 viadrn 0 viagate 0 doports 1 topc $topc botc $botc \
-            full_metal 1 gate_ring 0 conn_gates 0]
+            full_metal 1 gate_ring 0 conn_gates 0 diffcov $cover]
         set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] $params]
         catch {set params [sg13g2::sg13_lv_${kind}_check $params]}
         set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$params]
@@ -140,8 +142,11 @@ proc mos {kind x0 y0 finger_w l nf {gate top}} {
     for {set i 0} {$i < $nf} {incr i} {
         lappend gates [expr {$origin_x + ($i + 0.5 - $nf / 2.0) * $pitch}]
     }
+    set contact_half [expr {max(($finger_w - 0.14) * $cover / 100.0, 0.16) / 2.0}]
+    set ymid [expr {$y0 + $finger_w / 2.0}]
     return [dict create columns $columns gates $gates x0 $x0 x1 [expr {$x0 + $width}] \
-        y0 $y0 y1 [expr {$y0 + $finger_w}] gy [expr {$origin_y + $gate_y}] width $width]
+        y0 $y0 y1 [expr {$y0 + $finger_w}] gy [expr {$origin_y + $gate_y}] width $width \
+        c0 [expr {$ymid - $contact_half}] c1 [expr {$ymid + $contact_half}]]
 }
 
 proc mos_width {l nf} {
@@ -152,9 +157,9 @@ proc mos_width {l nf} {
 proc column_to {device index y} {
     set x [lindex [dict get $device columns] $index]
     if {$y < [dict get $device y0]} {
-        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[dict get $device y0] + 0.2}]
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [dict get $device c1]
     } else {
-        rect metal1 [expr {$x - 0.13}] [expr {[dict get $device y1] - 0.2}] [expr {$x + 0.13}] $y
+        rect metal1 [expr {$x - 0.13}] [dict get $device c0] [expr {$x + 0.13}] $y
     }
 }
 
@@ -184,18 +189,23 @@ load cartune_ring
 set port_index 0
 
 # Size the stage tile
-# Varactor rows from the bottom up, with the side of their poly strip. Facing
-# strips of a pair of rows merge into one, so the node carries three strips.
+# Varactor rows from the bottom up
+# The rows abut at twice the gate extension, so the gates of each finger column
+# merge across the gaps. The one-finger row leaves the second column short, so
+# it goes at the bottom, away from the gate bar on top.
 set groups {
-    {bk2 unit 2 top}
-    {bk2 unit 2 bottom}
-    {bk1 unit 2 top}
-    {bk0 unit 1 bottom}
-    {vct fine 2 top}
+    {bk0 unit 1}
+    {vct fine 2}
+    {bk1 unit 2}
+    {bk2 unit 2}
+    {bk2 unit 2}
 }
 
 set x_out 0.6
 set x_dev 1.3
+# Short source and drain contacts keep the ring nodes off the neighbouring columns
+set inv_cover 10
+set varactor_cover 20
 set widest 0
 foreach group $groups {
     lassign $group net role count
@@ -206,7 +216,7 @@ foreach role {inv_n inv_p} {
     set widest [expr {max($widest, [mos_width [dict get $dev($role) l] [dict get $dev($role) ng]])}]
 }
 set cap_plate [expr {[dict get $cap_size w] + 1.2}]
-# Leave the TopMetal1 space (1.64 um) between a plate and the next riser pad
+# Leave the MIM space to TopMetal1 (0.6 um) and the far plate space to the next riser pad
 set widest [expr {max($widest, $cap_plate + 0.8)}]
 set pitch [snap [expr {$x_dev + $widest + 0.7}]]
 set tile_count 7
@@ -219,40 +229,34 @@ set rail_h 0.6
 set y 0.0
 set rail_y(r0) $y
 set y [expr {$y + $rail_h + 0.6}]
+set row_gap 0.36
 set row 0
-set strips {}
 foreach group $groups {
-    lassign $group net role count side
+    lassign $group net role count
     set w [expr {[dict get $dev($role) w] / [dict get $dev($role) ng]}]
-    if {$side eq "bottom"} {
-        set y [expr {$y - 0.6 + 0.46}]
-        lappend strips [expr {$y - 0.23}]
-    }
     set row_y($row) $y
     lappend strap_y($net) [expr {$y + $w / 2.0}]
-    set y [expr {$y + $w}]
-    if {$side eq "top"} {
-        lappend strips [expr {$y + 0.23}]
-    }
-    set y [expr {$y + 0.6}]
+    set y [expr {$y + $w + $row_gap}]
     incr row
 }
-set strips [lsort -real -unique $strips]
-set rail_y(r1) [expr {$y + 0.27 - 0.1}]
+# The gate bar sits on top, so the out riser starts at the varactors' upper edge
+set gate_bar_y [expr {$y - $row_gap + 0.25}]
+set rail_y(r1) [expr {$gate_bar_y + 0.45}]
 set y [expr {$rail_y(r1) + $rail_h + 0.5}]
 set inv_n_y $y
 set inv_n_w [expr {[dict get $dev(inv_n) w] / [dict get $dev(inv_n) ng]}]
-# A wide track pitch keeps the ring nodes from coupling unequally
-set track_pitch 1.2
+# Share track rows between ring tracks whose spans do not overlap
+# With the tiles in the order 1 5 2 4 3, tap and n3 fit on one row and n4 and
+# n5 on another, so three rows at a wide pitch carry the five nodes. The row of
+# n2, which spans the most tracks, lies at the edge of the band.
+set track_pitch 1.5
 set track_y0 [expr {$inv_n_y + $inv_n_w + 0.22 + 0.75}]
-set nodes {tap n2 n3 n4 n5}
-set index 0
-foreach node $nodes {
+set track_row {n2 0 tap 1 n3 1 n4 2 n5 2}
+dict for {node index} $track_row {
     set track_y($node) [expr {$track_y0 + $index * $track_pitch}]
-    incr index
 }
 set inv_p_w [expr {[dict get $dev(inv_p) w] / [dict get $dev(inv_p) ng]}]
-set inv_p_y [expr {$track_y(n5) + 0.75 + 0.22}]
+set inv_p_y [expr {$track_y0 + 2 * $track_pitch + 0.75 + 0.22}]
 set well_y0 [expr {$inv_p_y - 0.22 - 0.5}]
 set vrail_tie_y0 [expr {$inv_p_y + $inv_p_w + 0.5}]
 set vrail_tie_y1 [expr {$vrail_tie_y0 + 1.0}]
@@ -278,7 +282,7 @@ set x_far [expr {$cap_x - $cap_plate / 2.0 + 0.9}]
 
 # Draw one stage tile; a dummy ties every terminal to its supply
 proc stage_tile {tx stage} {
-    global dev groups x_out x_dev row_y strap_y strips inv_n_y inv_p_y rail_y rail_h \
+    global dev groups x_out x_dev inv_cover varactor_cover row_y strap_y gate_bar_y inv_n_y inv_p_y rail_y rail_h \
         track_y vrail_tie_y0 well_y1 x_in_of
     set dummy [expr {$stage == 0}]
 
@@ -287,10 +291,10 @@ proc stage_tile {tx stage} {
     set nf_p [dict get $dev(inv_p) ng]
     set w_n [expr {[dict get $dev(inv_n) w] / $nf_n}]
     set w_p [expr {[dict get $dev(inv_p) w] / $nf_p}]
-    set n [mos nmos [expr {$tx + $x_dev}] $inv_n_y $w_n [dict get $dev(inv_n) l] $nf_n top]
+    set n [mos nmos [expr {$tx + $x_dev}] $inv_n_y $w_n [dict get $dev(inv_n) l] $nf_n top $inv_cover]
     set center [expr {([dict get $n x0] + [dict get $n x1]) / 2.0}]
     set p_width [mos_width [dict get $dev(inv_p) l] $nf_p]
-    set p [mos pmos [expr {$center - $p_width / 2.0}] $inv_p_y $w_p [dict get $dev(inv_p) l] $nf_p bottom]
+    set p [mos pmos [expr {$center - $p_width / 2.0}] $inv_p_y $w_p [dict get $dev(inv_p) l] $nf_p bottom $inv_cover]
     set rail_n_top [expr {$rail_y(r1) + $rail_h}]
 
     if {$dummy} {
@@ -300,10 +304,10 @@ proc stage_tile {tx stage} {
         foreach i [columns_of $p 1] {column_to $p $i $vrail_tie_y0}
         set first_n [lindex [dict get $n columns] 0]
         gate_bar $n [expr {$first_n - 0.13}] $first_n
-        rect metal1 [expr {$first_n - 0.13}] [expr {[dict get $n y1] - 0.2}] [expr {$first_n + 0.13}] [expr {[dict get $n gy] + 0.08}]
+        rect metal1 [expr {$first_n - 0.13}] [dict get $n c0] [expr {$first_n + 0.13}] [expr {[dict get $n gy] + 0.08}]
         set first_p [lindex [dict get $p columns] 0]
         gate_bar $p [expr {$first_p - 0.13}] $first_p
-        rect metal1 [expr {$first_p - 0.13}] [expr {[dict get $p gy] - 0.08}] [expr {$first_p + 0.13}] [expr {[dict get $p y0] + 0.2}]
+        rect metal1 [expr {$first_p - 0.13}] [expr {[dict get $p gy] - 0.08}] [expr {$first_p + 0.13}] [dict get $p c1]
         return
     }
 
@@ -331,32 +335,26 @@ proc stage_tile {tx stage} {
 
     # Place the varactor rows
     set row 0
-    set strap_at {}
+    set right 0
     foreach group $groups {
-        lassign $group net role count side
+        lassign $group net role count
         set ng [dict get $dev($role) ng]
         set nf [expr {$count * $ng}]
         set w [expr {[dict get $dev($role) w] / $ng}]
         set l [dict get $dev($role) l]
-        set v [mos nmos [expr {$tx + $x_dev}] $row_y($row) $w $l $nf none]
+        set v [mos nmos [expr {$tx + $x_dev}] $row_y($row) $w $l $nf none $varactor_cover]
         set y [expr {$row_y($row) + $w / 2.0}]
         foreach x [dict get $v columns] {
             vias $x $y 1 3
         }
-        set strip [expr {$side eq "top" ? [dict get $v y1] + 0.23 : [dict get $v y0] - 0.23}]
-        set right [expr {[lindex [dict get $v gates] end] + $l / 2.0}]
-        if {![dict exists $strap_at $strip] || [dict get $strap_at $strip] < $right} {
-            dict set strap_at $strip $right
-        }
+        set right [expr {max($right, [lindex [dict get $v gates] end] + $l / 2.0)}]
         incr row
     }
 
-    # Join each strip's fingers and contact it at the out riser
-    dict for {strip right} $strap_at {
-        rect poly [expr {$out_x - 0.15}] [expr {$strip - 0.15}] $right [expr {$strip + 0.15}]
-        pad pc $out_x $strip 0.08
-        vias $out_x $strip 1 2
-    }
+    # Join the finger columns above the rows and contact them at the out riser
+    rect poly [expr {$out_x - 0.15}] [expr {$gate_bar_y - 0.15}] $right [expr {$gate_bar_y + 0.15}]
+    pad pc $out_x $gate_bar_y 0.08
+    vias $out_x $gate_bar_y 1 2
     return [list $n $p]
 }
 
@@ -389,20 +387,18 @@ proc input_of {stage} {
     return [node_of [expr {$stage == 1 ? 5 : $stage - 1}]]
 }
 
-# Draw ring tracks of equal length and the risers into them
+# Draw the ring tracks and the risers into them
 puts "ring: routing ring nodes"
-set riser_bottom [expr {[lindex $strips 0] - 0.2}]
+set riser_bottom [expr {$gate_bar_y - 0.2}]
 set riser_top [expr {$cap_y + 0.2}]
-set track_length [expr {2 * $pitch + $x_in - $x_out}]
 foreach stage {1 2 3 4 5} {
     set node [node_of $stage]
     set target [expr {$stage == 5 ? 1 : $stage + 1}]
     set from [expr {$tile_x($stage) + $x_out}]
     set to [expr {$tile_x($target) + $x_in}]
     set y $track_y($node)
-    # Lengthen short tracks at their right end, away from the end block
     set left [expr {min($from, $to) - 0.15}]
-    set right [expr {$left + $track_length + 0.3}]
+    set right [expr {max($from, $to) + 0.15}]
     hbar metal3 $left $right $y 0.3
     set track_span($node) [list $left $right]
 
@@ -425,12 +421,14 @@ load $res_cell
 findlabel R1
 set res_half [lindex [box values] 1]
 load cartune_ring
+# Keep the top plate contact to one TopMetal1 width at the riser side, so the
+# ring node carries no wide TopMetal1 plate over the far plate's margin
 set cap_params [dict merge [sg13g2::cap_cmim_defaults] [dict create \
-    w [dict get $cap_size w] l [dict get $cap_size l] doports 1]]
+    w [dict get $cap_size w] l [dict get $cap_size l] doports 1 ccov +40]]
 catch {set cap_params [sg13g2::cap_cmim_check $cap_params]}
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim {*}$cap_params]
-set cap_half_w [expr {[dict get $cap_size w] / 2.0}]
-set cap_half_l [expr {[dict get $cap_size l] / 2.0}]
+set contact_w [expr {([dict get $cap_size w] - 0.4) * 0.4}]
+set contact_right [expr {-[dict get $cap_size w] / 2.0 + 0.2 + $contact_w}]
 
 set lane 0
 set res_right 0
@@ -442,11 +440,10 @@ for {set position 1} {$position < $tile_count - 1} {incr position} {
     set cx [expr {$tx + $cap_x}]
 
     # Bridge the out riser to the capacitor top plate on TopMetal1
-    rect metal6 [expr {$out_x - 0.82}] [expr {$cap_y - 0.82}] $cx [expr {$cap_y + 0.82}]
-    rect metal6 [expr {$cx - $cap_half_w}] [expr {$cap_y - $cap_half_l}] \
-        [expr {$cx + $cap_half_w}] [expr {$cap_y + $cap_half_l}]
+    rect metal6 [expr {$out_x - 0.82}] [expr {$cap_y - $contact_w / 2.0}] \
+        [expr {$cx + $contact_right}] [expr {$cap_y + $contact_w / 2.0}]
 
-    # Stage 1 feeds the buffer, so its tile keeps the plate metal but no capacitor
+    # Stage 1 feeds the buffer, so its tile keeps the bridge metal but no capacitor
     if {$stage == 1} continue
 
     box values 0 0 0 0
