@@ -135,9 +135,9 @@ term at that space is 110 to 150 aF/um, so each drain column carried 0.85 fF
 (NMOS) to 1.14 fF (PMOS), about 6 fF per node. The generator's `diffcov`
 parameter now centres the source and drain contacts on 10 % of the finger in
 the inverters (one 0.4 um landing) and 20 % in the varactors, and the source
-columns stop at their contact. The ring runs from a current source, so the
-added source and drain spreading resistance of a few ohms costs no frequency
-that matters. The short varactor contacts also cut the fringe between the
+columns stop at their contact. The shorter contacts add a few ohms of source
+and drain spreading resistance, which the capacitance-only extraction leaves
+out, so its effect on frequency has not been simulated. The short varactor contacts also cut the fringe between the
 bank Metal1 columns and the gate poly.
 
 Merged gate columns. The varactor rows abut at 0.36 um, twice the gate
