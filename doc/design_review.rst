@@ -74,7 +74,10 @@ is as of the last CI signoff run.
        period, doubling its phase noise.
      - medium
      - Variance sigma_T^2/2 each half period.
-     - Not built yet: the model is listed in signoff/pending.
+     - tests/model.test measures the model's phase noise at 1 MHz from its
+       own rising edges at 40 % duty, within 0.5 dB of the committed
+       estimate. With sigma_T^2 on each half period the same case reads
+       3 dB high and fails.
    * - R9
      - With en low, a footer on the NMOS side of the first buffer stage
        leaves a path from vdd through its PMOS and the feedback resistor to
@@ -157,8 +160,10 @@ is as of the last CI signoff run.
        breaks the layout match.
      - high
      - The fault goes into cartune_bias, which stays a schematic (an
-       output-branch mirror drawn 20 % short).
-     - Not built yet: the model and its fault are listed in signoff/pending.
+       output-branch mirror drawn 20 % short). The model bench compares
+       held-out points in every band.
+     - The [[fault]] tests/faults/bias_output_mirror_short.patch, which
+       must fail ``model_agreement``.
    * - R18
      - Committed model parameters hold the phase noise and start-up time of
        an earlier run, so a later change of 3 dB would pass every model
@@ -166,7 +171,9 @@ is as of the last CI signoff run.
      - medium
      - The model bench prints the committed figures, and goals bound their
        difference from the same run's ``pnoise`` and ``startup`` figures.
-     - Not built yet: the model is listed in signoff/pending.
+     - Project rows ``model_pn_1mhz``, ``model_start`` and
+       ``start_enable_typical`` with two goals in signoff/cartune.toml
+       (0.5 dB and 10 %).
    * - R19
      - The dummy loads' PMOS have their body at vdd. Beside their stages they
        would sit in the ring's ``vrail`` well, forward-biased.

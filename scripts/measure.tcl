@@ -119,6 +119,37 @@ proc ::cartune::periods {times values level {settle 0.0}} {
     return $result
 }
 
+# Mean 10 to 90 % transition time of one edge kind, in seconds
+proc ::cartune::transition {times values supply edge {settle 0.0}} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not '$edge'"
+    }
+    set low [expr {0.1 * $supply}]
+    set high [expr {0.9 * $supply}]
+    if {$edge eq "rise"} {
+        set starts [after_time [crossings $times $values $low rise] $settle]
+        set ends [after_time [crossings $times $values $high rise] $settle]
+    } else {
+        set starts [after_time [crossings $times $values $high fall] $settle]
+        set ends [after_time [crossings $times $values $low fall] $settle]
+    }
+
+    # pair each start with the first end before the next start
+    set durations {}
+    foreach start $starts next [concat [lrange $starts 1 end] Inf] {
+        foreach end $ends {
+            if {$end > $start && $end < $next} {
+                lappend durations [expr {$end - $start}]
+                break
+            }
+        }
+    }
+    if {[llength $durations] < 2} {
+        error "transition: only [llength $durations] full ${edge}s after $settle s"
+    }
+    return [mean $durations]
+}
+
 # High time as a share of the period, in percent
 proc ::cartune::duty {times values level {settle 0.0}} {
     set rises [after_time [crossings $times $values $level rise] $settle]

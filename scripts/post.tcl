@@ -42,6 +42,8 @@ proc post_sim {} {
         report freq_mhz [expr {$frequency / 1e6}]
         report swing_pct $swing
         report duty_pct [::cartune::duty $window $values [expr {0.5 * $vdd}] 30e-9]
+        report rise_ps [expr {[::cartune::transition $window $values $vdd rise 30e-9] / 1e-12}]
+        report fall_ps [expr {[::cartune::transition $window $values $vdd fall 30e-9] / 1e-12}]
     } else {
         puts "no oscillation: $frequency"
     }

@@ -56,6 +56,47 @@ test duty-swapped "the inverted wave gives 70 %" -body {
     format %.1f [::cartune::duty $t $inverted 0.6]
 } -result 70.0
 
+# Trapezoid clock of 2 ns with its own rise and fall, 0 to 1.2 V
+proc trapezoid {rise fall stop step} {
+    wave $stop $step "
+        set phase \[expr {fmod(\$t, 2e-9)}\]
+        if {\$phase < $rise} {
+            expr {1.2 * \$phase / $rise}
+        } elseif {\$phase < 1e-9} {
+            expr {1.2}
+        } elseif {\$phase < 1e-9 + $fall} {
+            expr {1.2 * (1.0 - (\$phase - 1e-9) / $fall)}
+        } else {
+            expr {0.0}
+        }"
+}
+
+test transition-rise "a 100 ps ramp reads 80 ps between 10 and 90 %" -body {
+    lassign [trapezoid 100e-12 50e-12 20e-9 1e-12] t v
+    format %.1f [expr {[::cartune::transition $t $v 1.2 rise] / 1e-12}]
+} -result 80.0
+
+test transition-fall "the 50 ps fall is not read as the rise" -body {
+    lassign [trapezoid 100e-12 50e-12 20e-9 1e-12] t v
+    format %.1f [expr {[::cartune::transition $t $v 1.2 fall] / 1e-12}]
+} -result 40.0
+
+test transition-swapped "swapping the ramps swaps the figures" -body {
+    lassign [trapezoid 50e-12 100e-12 20e-9 1e-12] t v
+    list [format %.1f [expr {[::cartune::transition $t $v 1.2 rise] / 1e-12}]] \
+        [format %.1f [expr {[::cartune::transition $t $v 1.2 fall] / 1e-12}]]
+} -result {40.0 80.0}
+
+test transition-short-swing "a wave that never reaches 90 % has no transition" -body {
+    lassign [wave 10e-9 5e-12 {expr {0.6 + 0.3 * sin(2 * acos(-1) * 500e6 * $t)}}] t v
+    ::cartune::transition $t $v 1.2 rise
+} -returnCodes error -match glob -result {transition: only 0 full rises*}
+
+test transition-bad-edge "an unknown edge name fails" -body {
+    lassign [trapezoid 100e-12 50e-12 10e-9 1e-12] t v
+    ::cartune::transition $t $v 1.2 up
+} -returnCodes error -match glob -result {edge must be rise or fall*}
+
 test swing-half "a 0.3 to 0.9 V wave is 50 % of 1.2 V" -body {
     lassign [wave 10e-9 5e-12 {expr {0.6 + 0.3 * sin(2 * acos(-1) * 500e6 * $t)}}] t v
     format %.1f [::cartune::swing $t $v 1.2 1e-9]

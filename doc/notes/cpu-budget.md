@@ -30,3 +30,33 @@ after another. The next longest are `pnoise` at tt (29 minutes) and `tune`
 Status: not fixed. Splitting the frozen-point deck into several decks of a
 few phases each, run side by side like the injection decks, would take most
 of those 19 minutes off the longest path.
+
+## Third pass on the sign-off run time
+
+Reading where the 306 CPU-minutes went found two faults and three benches
+that simulated more than their figures need.
+
+- The deck runner counted each running deck twice (a deck and its process
+  sit as a pair in one list), so every command bench ran half the simulators
+  it asked for. `tune` with two jobs ran one deck at a time. The runner now
+  counts decks, and tests/spice.test runs a stand-in simulator to check that
+  two and four jobs give two and four runs at once.
+- Every frozen-point `.noise` solves its own operating point with the ring
+  nodes held off balance. Plain Newton failed at every phase and corner, and
+  at ss_cold gmin stepping failed as well before source stepping found the
+  point. Starting with source stepping (`optran 0 0 1`) gives the same noise
+  within 0.2 % in a quarter of the time at tt and a sixth at ss_cold.
+- The 500 MHz search swept all eight bands and bisected `vct` in about ten
+  runs. It now walks from band 3 until 500 MHz lies between two bands and
+  takes secant steps on `vct`, bisecting only when a step leaves the bracket.
+  At tt it needs three runs before the two pushing runs, and finds the same
+  band and `vct` within 0.1 %.
+- `tune` ran ten `vct` points in 45 ns runs. The span and overlap need only
+  the ends of the 0.1 to 0.6 V window, so seven points 0.1 V apart remain,
+  each run for 35 ns and measured over its last 20 ns. Against the 45 ns run
+  measured from 20 ns this reads 0.1 to 0.3 % higher, the remains of the
+  ring's settling from its kick. The model bench uses the same point deck, so
+  the model is compared with runs of the same length.
+- The ISF injection runs are split into two decks of 16 phases and the
+  frozen-point noise into four decks of 8 phases, so they run side by side.
+- `startup` ends at 2.2 us, 2 us after enable, where the row's limit lies.
