@@ -87,7 +87,7 @@ let const.f_last = const.f_code
 let const.vct_next = 0.3 + (const.target - const.f_code)/(0.5*const.target)
 while const.step < 14
   let const.vct_500_v = const.vct_next
-  if const.vct_500_v <= const.low + 0.005 | const.vct_500_v >= const.high - 0.005
+  if const.vct_500_v <= const.low | const.vct_500_v >= const.high
     let const.vct_500_v = (const.low + const.high)/2
   end
   set text = "$&const.vct_500_v"

@@ -6,11 +6,12 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 set offset 1e6
 set phaseCount 32
 
-# Injections are eight cycles apart, and each phase shift is read over the
-# four cycles before the next one, so the rail (time constant near 1.5 ns at
-# tt) has recovered for about five time constants.
-set spacing 8
-set window 4
+# Injections are six cycles apart, and each phase shift is read over the
+# three cycles before the next one, so the rail (time constant near 1.5 ns at
+# tt) has recovered for about three time constants. Eight and four cycles
+# gave the same ISF within 0.03 and the same estimate within 0.01 dB at tt.
+set spacing 6
+set window 3
 set chargeShare 0.01
 set holders {tap xring.n2 xring.n3 xring.n4 xring.n5 xring.vrail}
 set injectionStep 10p

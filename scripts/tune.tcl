@@ -87,7 +87,7 @@ proc main {arguments} {
         set controls {}
         for {set k 0} {$k <= 16} {incr k} {lappend controls [format %.2f [expr {0.05 * $k}]]}
     } else {
-        set controls {0.1 0.2 0.3 0.4 0.5 0.6 0.7}
+        set controls {0.1 0.2 0.3 0.4 0.5 0.6}
     }
     set table [sweep $folder $header $netlist $controls $vdd]
 

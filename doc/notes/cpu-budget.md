@@ -52,11 +52,16 @@ that simulated more than their figures need.
   At tt it needs three runs before the two pushing runs, and finds the same
   band and `vct` within 0.1 %.
 - `tune` ran ten `vct` points in 45 ns runs. The span and overlap need only
-  the ends of the 0.1 to 0.6 V window, so seven points 0.1 V apart remain,
+  the ends of the 0.1 to 0.6 V window, so six points 0.1 V apart remain,
   each run for 35 ns and measured over its last 20 ns. Against the 45 ns run
   measured from 20 ns this reads 0.1 to 0.3 % higher, the remains of the
   ring's settling from its kick. The model bench uses the same point deck, so
   the model is compared with runs of the same length.
+- The ISF injections are six cycles apart instead of eight, and each shift
+  is read over three cycles instead of four. At tt this moved no ISF sample
+  by more than 0.03 and the estimate by 0.002 dB. A 20 ps step in place of
+  10 ps was also tried and rejected, because it misplaced the phases of
+  several injections near the edges of node 1 (errors of 0.4 in the ISF).
 - The ISF injection runs are split into two decks of 16 phases and the
   frozen-point noise into four decks of 8 phases, so they run side by side.
 - `startup` ends at 2.2 us, 2 us after enable, where the row's limit lies.
