@@ -35,91 +35,62 @@ The SPICE order is `vdd vss en band0 band1 band2 vct clk_out` (spice/cartune.spi
 
 ## Results
 
-These figures come from the clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on every configuration) of commit afdba64, at the four locked
-corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
-ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C,
-bcs passives). Every row simulates the drawn ring core as extracted by
-signoff (capacitance only) with the bias and buffer schematics, which are not
-drawn. Mismatch rows use ten fixed-seed samples at tt. The phase noise is an
-estimate (see below). signoff/cartune.toml ends in SIGNOFF OPEN because the
-model row and the parts listed in `signoff/pending` are not built yet, and
-signoff/ring.toml ends in SIGNOFF PASS.
+The datasheet (doc/datasheet.md) gives every figure at the four corners, the
+tuning gain of each band, the phase-noise paths, the plots and the model. The
+table below comes from the release run `signoff run signoff/cartune.toml
+--release` of commit @COMMIT@, at the four locked corners tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss, 1.08 V, -40 C,
+bcs passives) and ff_hot (ff, 1.32 V, 105 C, bcs passives). Every row
+simulates the drawn ring core as extracted by signoff (capacitance only) with
+the bias and buffer schematics, which are not drawn. Mismatch rows use ten
+fixed-seed samples at tt. The phase noise is an estimate (see below). Both
+configurations end in SIGNOFF PASS, and both planted circuit faults and the
+planted layout fault are caught.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.328 V (band 3) | 0.269 V (ff_hot, band 6) to 0.341 V (ss_cold, band 0) | met |
-| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.255 to 0.347 V | 0.255 V (sample 1) | met |
-| Fine tuning span, worst band | at least 10 % | 14.54 % | 13.41 % (ss_cold) | met |
-| Overlap of adjacent bands, worst pair | at least 2 % | 9.76 % | 8.92 % (ss_cold) | met |
-| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.5 dBc/Hz | -102.2 dBc/Hz (ss_cold) | met |
-| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.56 % | 2.83 % (ss_cold_bcs) | met |
-| Full swing after enable | at most 2 us | 0.189 us | 0.389 us (ss_cold) | met |
-| Macro power at 500 MHz, tt | at most 0.8 mW | 0.703 mW | 0.703 mW (tt) | met |
-| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 504.7 MHz | 504.7 MHz (tt) | met |
-| Output swing at the load | at least 90 % of vdd | 103.3 % | 101.3 % (ff_hot) | met |
+| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.256 V (band 3) | 0.256 V (tt, band 3) to 0.331 V (ff_hot, band 7) | met |
+| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.248 to 0.373 V | 0.248 V (sample 10) | met |
+| Fine tuning span, worst band | at least 10 % | 14.95 % | 13.73 % (ss_cold) | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 10.02 % | 9.19 % (ss_cold) | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.6 dBc/Hz | -102.3 dBc/Hz (ss_cold) | met |
+| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.58 % | 2.75 % (ss_cold_bcs) | met |
+| Full swing after enable | at most 2 us | 0.188 us | 0.386 us (ss_cold) | met |
+| Macro power at 500 MHz, tt | at most 0.8 mW | 0.702 mW | | met |
+| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 525.2 MHz | | met |
+| Output swing at the load | at least 90 % of vdd | 103.3 % | 101.8 % (ff_hot) | met |
 | Bias settling after a supply ramp | at most 2 us | 0 us | 1.058 us (ff_hot) | met |
+| Model frequency error at held-out points, tt | at most 3 % | 0.23 % | | met |
 | Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.923 us | met |
 | Supply current with en low (own row) | at most 5 uA | 0.053 uA | 2.08 uA (ff_hot) | met |
-| Period within 2 % after enable (own row) | at most 2 us | 0.309 us | 0.576 us (ss_cold) | met |
-| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.184 to 0.190 us | 0.190 us (sample 8) | met |
-| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.283 to 0.334 us | 0.334 us (sample 4) | met |
-| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.643 V (ff_hot) | met |
-| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.5 dBc/Hz | | met (stretch) |
-| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.0 dBc/Hz | | met (stretch) |
-| Model frequency error against the transistors, tt | at most 3 % | | | not measured: the model is not built yet (pending) |
+| Period within 2 % after enable (own row) | at most 2 us | 0.307 us | 0.572 us (ss_cold) | met |
+| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.186 to 0.190 us | 0.190 us (sample 4) | met |
+| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.284 to 0.338 us | 0.338 us (sample 4) | met |
+| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.6 dBc/Hz | | met, difference 0 dB |
+| Start-up time that the model holds (own row, goal within 10 % of startup) | at most 2 us | 0.188 us | | met, difference 0 % |
+| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | @RINGTT@ V | @RINGWORST@ V (ff_hot) | met |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.6 dBc/Hz | | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.1 dBc/Hz | | met (stretch) |
 
-At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.328 V,
-where the macro draws 0.703 mW. The phase-noise estimate at tt splits into
--107.5 dBc/Hz from the ring devices, -105.3 dBc/Hz from the current source and
--110.4 dBc/Hz from the bias and its filters, with a tuning gain of
-242 MHz/V. The varactor knee is 0.45 V or higher at every corner.
+At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.256 V,
+where the macro draws 0.702 mW. The phase-noise estimate at tt splits into
+-107.6 dBc/Hz from the ring devices, -105.4 dBc/Hz from the current source and
+-110.5 dBc/Hz from the bias and its filters, with a tuning gain of
+296 MHz/V.
 
-Extraction lowers the frequency at band 3 and `vct` 0.35 V by 3 to 6 %
-against the schematic without wire loads (`sim` bench, the same commit, the
-schematic runs made with `signoff sim ... --schematic`):
+Against the schematic without wire loads (`sim` bench, schematic runs made
+with `signoff sim ... --schematic` on the same schematics), extraction of
+the drawn ring moves the frequency at band 3 and `vct` 0.35 V as follows.
 
 | Corner | Schematic | Extracted ring | Shift |
 |---|---|---|---|
-| tt | 528.7 MHz | 504.7 MHz | -4.5 % |
-| ss_cold | 433.6 MHz | 409.4 MHz | -5.6 % |
-| ss_cold_bcs | 562.8 MHz | 533.7 MHz | -5.2 % |
-| ff_hot | 653.9 MHz | 632.4 MHz | -3.3 % |
+| tt | 528.7 MHz | 525.2 MHz | -0.7 % |
+| ss_cold | 433.6 MHz | 426.9 MHz | -1.5 % |
+| ss_cold_bcs | 562.8 MHz | 555.9 MHz | -1.2 % |
+| ff_hot | 653.9 MHz | 656.3 MHz | +0.4 % |
 
-## Plots
-
-The plots below are drawn by `doc/plots.tcl` from the tables of the CI
-signoff run of commit ef096e1 (extracted ring core with the bias and buffer
-schematics). Each plot names its run, corner and netlist in its title.
-
-![Tuning at tt](doc/tuning_tt.png)
-
-![Tuning at the corner with the smallest fine span](doc/tuning_worst.png)
-
-The tuning plots give the frequency of every band code against `vct` at tt
-and at the corner with the smallest fine span over `vct` 0.1 to 0.6 V, which
-was ss_cold in that run. The dashed line marks 500 MHz.
-
-![ISF of node 1 and of the rail](doc/isf.png)
-
-The ISF plot shows the impulse sensitivity of node 1 and of the rail at tt,
-over one period from the rising edge of node 1. These are the functions behind
-the phase-noise estimate.
-
-![Start-up after enable](doc/startup.png)
-
-The start-up plot shows `clk_out` over the whole 3 us start-up run at tt,
-with a close-up of the first cycles after `en` rises at 0.2 us.
-
-To redraw them from your own finished run, give the run folder and a name for
-the run (gnuplot must be installed):
-
-```
-make plots RUN=build/signoff/cartune/spec RUN_NAME="signoff run of <commit>"
-```
-
-The script reads every table before it draws, and a missing or unparsable
-table, or a missing gnuplot, stops it with one line.
+At ff_hot the extracted ring runs 0.4 % faster than its schematic. The
+cause has not been traced.
 
 ## Drawn core
 
@@ -131,37 +102,35 @@ order 1 5 2 4 3 between two dummy tiles, so that every ring connection spans
 two tiles at most. The cascode source and the band drivers sit at the left
 end in their own n-well at vdd. The ring PMOS share one n-well at `vrail`,
 and the dummy loads' PMOS sit in a separate vdd n-well strip along the row.
-A vss guard ring surrounds the core. The cell is 113.4 um by 48.1 um
-(5459 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
+A vss guard ring surrounds the core. The cell is 113.36 um by 45.52 um
+(5160 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
 
-The wiring below is summed from signoff's extraction of the ring in the same
-CI run (signoff/ring.toml, capacitance only).
+The wiring below is summed from signoff's extraction of the ring at commit
+@COMMIT@ (`signoff extract signoff/ring.toml cartune_ring`, capacitance
+only). Every ring node is within its 15 fF budget, and the five agree within
+1.11 fF. doc/notes/layout-ring-first-cut.md describes the three cuts that
+brought the wiring from 27 fF down.
 
 | Node | Wiring in the extraction |
 |---|---|
-| tap | 23.6 fF |
-| n2 | 24.6 fF |
-| n3 | 24.3 fF |
-| n4 | 24.6 fF |
-| n5 | 24.7 fF |
-| vrail | 66.9 fF |
-
-The five ring nodes agree within 1.1 fF, but each carries more than its
-15 fF budget, mostly the edges of the varactor and inverter terminals. That
-miss is listed in `signoff/pending` (`ring_wiring`), and the rows above
-include its cost.
+| tap | 14.28 fF |
+| n2 | 14.76 fF |
+| n3 | 13.82 fF |
+| n4 | 14.78 fF |
+| n5 | 13.67 fF |
+| vrail | 51.91 fF |
 
 `make layout` also prints the margins of two kit rules that the project
 measures with its own script. The figures below come from `tclsh
-layout/rules.tcl` run by hand on the GDS that the same CI run built. They
-gate nothing, because signoff's DRC judges the rules.
+layout/rules.tcl` run by hand on the GDS of the same commit. They gate
+nothing, because signoff's DRC judges the rules.
 
 | Rule | Worst case | Rule value | Margin |
 |---|---|---|---|
-| LU.b, N+ area to a substrate tie | 6.16 um | 20 um | 13.84 um |
+| LU.b, N+ area to a substrate tie | 5.87 um | 20 um | 14.13 um |
 | Metal1 space beside a wide line | 0.52 um | 0.22 um | 0.30 um |
 | Metal2 space beside a wide line | 1.60 um | 0.24 um | 1.36 um |
-| Metal3 space beside a wide line | 1.56 um | 0.24 um | 1.32 um |
+| Metal3 space beside a wide line | 1.46 um | 0.24 um | 1.22 um |
 
 Metal4, Metal5 and TopMetal2 carry no pair that a wide-line rule applies to.
 The script counts a pair of wide lines even where other metal lies between
@@ -175,9 +144,8 @@ applies.
 
 You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module
 (`$PYTHON_EXE`, or else `python3`), tclsh 8.6 with tcllib, Icarus Verilog 13
-for the model, make, the IHP
-SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's
-sign-off command.
+for the model, make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
+`signoff`, the project's sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
@@ -193,7 +161,7 @@ configuration in `signoff/`.
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt TEMP=27 VCT=0.35 BAND=3` | whole macro at one point: `freq_mhz`, `swing_pct`, `idd_ua`, `idd_off_ua`, `duty_pct`, `started` |
+| `make sim CORNER=tt TEMP=27 VCT=0.35 BAND=3` | whole macro at one point: `freq_mhz`, `swing_pct`, `idd_ua`, `idd_off_ua`, `duty_pct`, `rise_ps`, `fall_ps`, `started` |
 | `make tune CORNER=ss TEMP=-40` | every band at `vct` 0 to 0.8 V in 0.05 V steps, table in `build/tune/` as CSV |
 | `make pnoise CORNER=ff TEMP=105` | phase-noise estimate at 500 MHz and its noise paths |
 | `make op500`, `make startup`, `make bias_start` | the 500 MHz search, start-up from enable, bias start-up from a supply ramp |
@@ -240,7 +208,7 @@ included by the model. `make model` writes it from the tt tables of a signoff
 run, and its first line names that run. The fit sets C0 to 1, so K is the
 frequency of band 0 above the knee, and it searches the knee in 10 mV steps
 for the smallest largest residual. On the committed run every table point is
-met within 0.25 %, and the file lists each point against the fit.
+met within 0.26 %, and the file lists each point against the fit.
 
 | Parameter | Meaning |
 |---|---|
