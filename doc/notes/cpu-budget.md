@@ -50,7 +50,10 @@ that simulated more than their figures need.
   runs. It now walks from band 3 until 500 MHz lies between two bands and
   takes secant steps on `vct`, bisecting only when a step leaves the bracket.
   At tt it needs three runs before the two pushing runs, and finds the same
-  band and `vct` within 0.1 %.
+  band and `vct` within 0.1 %. Its first version bisected whenever a secant
+  step landed within 5 mV of the bracket, so at ff_hot a good step of 4 mV
+  was thrown away for the bracket's middle and the search took four runs
+  instead of two. The step is now refused only outside the bracket.
 - `tune` ran ten `vct` points in 45 ns runs. The span and overlap need only
   the ends of the 0.1 to 0.6 V window, so six points 0.1 V apart remain,
   each run for 35 ns and measured over its last 20 ns. Against the 45 ns run
