@@ -6,6 +6,6 @@ cartune start-up from enable
 .param vct_set=0.35 band=3
 
 * stop 2 us after enable, the limit, so a clock still settling fails
-.csparam t_stop=2.2u
+.csparam t_stop=2.05u
 .include benches/startup_run.spice
 .end

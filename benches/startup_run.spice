@@ -6,8 +6,8 @@
 vmacro vdd_macro 0 {vdd}
 vcells vdd_cells 0 {vdd}
 
-* enable rises at 0.2 us, or is high throughout for the reference run
-ven en_src 0 pwl(0 {vdd*en_initial} 200n {vdd*en_initial} 200.05n {vdd})
+* enable rises at 50 ns, or is high throughout for the reference run
+ven en_src 0 pwl(0 {vdd*en_initial} 50n {vdd*en_initial} 50.05n {vdd})
 vband0 band0_src 0 {vdd*bit0}
 vband1 band1_src 0 {vdd*bit1}
 vband2 band2_src 0 {vdd*bit2}
@@ -30,7 +30,7 @@ reset
 tran 25p 60n
 wrdata startup_reference.txt v(clk_out)
 
-* start from disabled, enable at 0.2 us
+* start from disabled, enable at 50 ns
 alterparam en_initial=0
 reset
 tran 50p $&t_stop

@@ -5,7 +5,7 @@ cartune start-up from enable, short run for mismatch samples
 
 .param vct_set=0.35 band=3
 
-* stop at 1.2 us, a failing figure if the clock has not settled by then
-.csparam t_stop=1.2u
+* stop 1 us after enable, a failing figure if the clock has not settled by then
+.csparam t_stop=1.05u
 .include benches/startup_run.spice
 .end

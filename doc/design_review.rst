@@ -186,7 +186,7 @@ is as of the last CI signoff run.
        the timers and the pgate driver all have thresholds.
      - medium
      - Project rows ``start_enable_mismatch`` and ``start_settle_mismatch``
-       over ten samples at tt, in runs that end at 1.2 us and give a failing
+       over ten samples at tt, in runs that end 1 us after enable and give a failing
        figure when the clock has not settled by then. Their first run found
        the pgate driver still on at the end of the run, so the period carried
        the driver's mismatch offset (2.1 % in one sample). The driver timer

@@ -17,8 +17,8 @@ namespace eval ::plots {
     variable fineLow 0.1
     variable fineHigh 0.6
 
-    # en rises at 0.2 us in benches/startup_run.spice
-    variable enableUs 0.2
+    # en rises at 50 ns in benches/startup_run.spice
+    variable enableUs 0.05
 }
 
 proc ::plots::say {text} {

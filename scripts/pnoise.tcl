@@ -17,7 +17,9 @@ set holders {tap xring.n2 xring.n3 xring.n4 xring.n5 xring.vrail}
 set injectionStep 10p
 
 # The injection runs and the frozen-point noise are split into decks of a
-# share of the phases each, so that they run side by side.
+# share of the phases each, so that they run side by side. Keep the injection
+# runs short: one run of all 32 injections read a different rail ISF from
+# phase 15 on, likely because the period still drifts after the ring's kick.
 set injectionParts 2
 set frozenParts 4
 

@@ -50,7 +50,7 @@ proc post_sim {} {
     report started $started
 }
 
-# Start-up: full swing and period settling after enable at 0.2 us
+# Start-up: full swing and period settling after enable at 50 ns
 proc post_startup {} {
     set vdd [supply]
     set middle [expr {0.5 * $vdd}]
@@ -62,7 +62,7 @@ proc post_startup {} {
     set table [::cartune::read_table [file join [folder] startup_wave.txt]]
     set times [::cartune::column $table time]
     set clock [::cartune::column $table v(clk_out)]
-    set enable 200e-9
+    set enable 50e-9
     set longest [expr {1.5 * $period}]
     set stop [lindex $times end]
     report period_ref_ns [expr {$period / 1e-9}]

@@ -190,11 +190,11 @@ proc ::cartune::point_deck {header netlist band vct wave} {
     append body "\n.param vct_set=$vct band=$band\n"
     append body ".ic v(xdut.tap)=0\n"
     append body ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\n"
-    append body "tran 50p 35n 15n\nwrdata $wave v(clk_out)\n.endc"
+    append body "tran 50p 30n 15n\nwrdata $wave v(clk_out)\n.endc"
     return [compose "cartune tuning point, band $band, vct $vct V" $header $netlist $body]
 }
 
-# Frequency of a point deck's wave over its last 20 ns
+# Frequency of a point deck's wave over its last 15 ns
 proc ::cartune::point_frequency {wave vdd} {
     return [frequency [column $wave time] [column $wave v(clk_out)] [expr {0.5 * $vdd}] 15e-9]
 }

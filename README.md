@@ -68,7 +68,7 @@ planted layout fault are caught.
 | Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.284 to 0.338 us | 0.338 us (sample 4) | met |
 | Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.6 dBc/Hz | | met, difference 0 dB |
 | Start-up time that the model holds (own row, goal within 10 % of startup) | at most 2 us | 0.188 us | | met, difference 0 % |
-| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | @RINGTT@ V | @RINGWORST@ V (ff_hot) | met |
+| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.771 V | 0.644 V (ff_hot) | met |
 | Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.6 dBc/Hz | | met (stretch) |
 | Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.1 dBc/Hz | | met (stretch) |
 
@@ -103,7 +103,7 @@ two tiles at most. The cascode source and the band drivers sit at the left
 end in their own n-well at vdd. The ring PMOS share one n-well at `vrail`,
 and the dummy loads' PMOS sit in a separate vdd n-well strip along the row.
 A vss guard ring surrounds the core. The cell is 113.36 um by 45.52 um
-(5160 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
+(signoff counts 5170 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
 
 The wiring below is summed from signoff's extraction of the ring at commit
 @COMMIT@ (`signoff extract signoff/ring.toml cartune_ring`, capacitance

@@ -56,10 +56,11 @@ that simulated more than their figures need.
   instead of two. The step is now refused only outside the bracket.
 - `tune` ran ten `vct` points in 45 ns runs. The span and overlap need only
   the ends of the 0.1 to 0.6 V window, so six points 0.1 V apart remain,
-  each run for 35 ns and measured over its last 20 ns. Against the 45 ns run
-  measured from 20 ns this reads 0.1 to 0.3 % higher, the remains of the
-  ring's settling from its kick. The model bench uses the same point deck, so
-  the model is compared with runs of the same length.
+  each run for 30 ns and measured over its last 15 ns. Against the 45 ns run
+  measured from 20 ns this reads 0.1 to 0.3 % higher (measured at bands 0
+  and 7 at tt and ss_cold), the remains of the ring's settling from its kick.
+  The model bench uses the same point deck, so the model is compared with
+  runs of the same length.
 - The ISF injections are six cycles apart instead of eight, and each shift
   is read over three cycles instead of four. At tt this moved no ISF sample
   by more than 0.03 and the estimate by 0.002 dB. A 20 ps step in place of
@@ -67,4 +68,12 @@ that simulated more than their figures need.
   several injections near the edges of node 1 (errors of 0.4 in the ISF).
 - The ISF injection runs are split into two decks of 16 phases and the
   frozen-point noise into four decks of 8 phases, so they run side by side.
-- `startup` ends at 2.2 us, 2 us after enable, where the row's limit lies.
+  One deck of all 32 injections, six cycles apart, was tried and rejected:
+  from phase 15 on its rail ISF lost its five-stage ripple (1.07 against
+  1.17 at phase 19) and the estimate at tt moved by 0.1 dB. The likely cause
+  is the period's slow drift after the ring's kick, which moves the later
+  injections away from their intended phases, but it has not been traced.
+- Enable rises at 50 ns instead of 0.2 us in the start-up decks, because the
+  disabled macro already sits at its operating point from the first step.
+  `startup` ends 2 us after enable, where the row's limit lies, and the
+  mismatch runs 1 us after enable.
