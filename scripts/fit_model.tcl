@@ -6,8 +6,8 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # Read the tuning table into {band vct hertz} points
 proc read_tune {path} {
-    set lines [split [string trim [::cartune::read_file $path]] \n]
-    set header [split [string trim [lindex $lines 0]] ,]
+    set table [::cartune::read_csv $path]
+    set header [dict keys $table]
     if {[lindex $header 0] ne "band"} {
         error "$path: the header does not begin with band"
     }
@@ -16,27 +16,25 @@ proc read_tune {path} {
         if {![regexp {^vct_(\S+)$} $name -> vct] || ![string is double -strict $vct]} {
             error "$path: column '$name' is not vct_ and a voltage"
         }
-        lappend controls $vct
+        lappend controls $name $vct
     }
-    if {[llength $controls] < 5} {
-        error "$path: [llength $controls] vct columns, 5 needed"
+    if {[llength $controls] < 10} {
+        error "$path: [expr {[llength $controls] / 2}] vct columns, 5 needed"
     }
+
+    # every row a new band code, every cell a frequency in MHz
     set points {}
     set bands {}
     set row 1
-    foreach line [lrange $lines 1 end] {
+    foreach band [dict get $table band] {
         incr row
-        set fields [split [string trim $line] ,]
-        if {[llength $fields] != [llength $header]} {
-            error "$path: row $row has [llength $fields] fields, expected [llength $header]"
-        }
-        set band [lindex $fields 0]
         if {![string is integer -strict $band] || $band < 0 || $band > 7 || $band in $bands} {
             error "$path: row $row: '$band' is not a new band code from 0 to 7"
         }
         lappend bands $band
-        foreach vct $controls value [lrange $fields 1 end] {
-            if {![string is double -strict $value] || $value <= 0} {
+        foreach {name vct} $controls {
+            set value [lindex [dict get $table $name] [expr {$row - 2}]]
+            if {$value <= 0} {
                 error "$path: row $row: '$value' is not a frequency"
             }
             lappend points [list $band $vct [expr {$value * 1e6}]]
@@ -45,7 +43,7 @@ proc read_tune {path} {
     if {[llength $bands] < 2} {
         error "$path: [llength $bands] bands, 2 needed"
     }
-    return [list [llength $bands] [llength $controls] $points]
+    return [list [llength $bands] [expr {[llength $controls] / 2}] $points]
 }
 
 # Read one 'name = number' figure of a log
