@@ -37,22 +37,24 @@ The SPICE order is `vdd vss en band0 band1 band2 vct clk_out` (spice/cartune.spi
 
 The datasheet (doc/datasheet.md) gives every figure at the four corners, the
 tuning gain of each band, the phase-noise paths, the plots and the model. The
-table below comes from the release run `signoff run signoff/cartune.toml
---release` of commit @COMMIT@, at the four locked corners tt (1.2 V, 27 C),
+table below comes from the clean-clone CI run (`bash .ci/run`, which runs
+`signoff run` on every configuration) of commit 43f4ff7, at the four locked
+corners tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss, 1.08 V, -40 C,
 bcs passives) and ff_hot (ff, 1.32 V, 105 C, bcs passives). Every row
 simulates the drawn ring core as extracted by signoff (capacitance only) with
 the bias and buffer schematics, which are not drawn. Mismatch rows use ten
 fixed-seed samples at tt. The phase noise is an estimate (see below). Both
-configurations end in SIGNOFF PASS, and both planted circuit faults and the
-planted layout fault are caught.
+configurations end in SIGNOFF PASS, both planted circuit faults and the
+planted layout fault are caught, and the whole run took 28.5 minutes on
+8 cores.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
 | Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.256 V (band 3) | 0.256 V (tt, band 3) to 0.331 V (ff_hot, band 7) | met |
 | Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.248 to 0.373 V | 0.248 V (sample 10) | met |
-| Fine tuning span, worst band | at least 10 % | 14.95 % | 13.73 % (ss_cold) | met |
-| Overlap of adjacent bands, worst pair | at least 2 % | 10.02 % | 9.19 % (ss_cold) | met |
+| Fine tuning span, worst band | at least 10 % | 14.94 % | 13.75 % (ss_cold) | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 10.01 % | 9.19 % (ss_cold) | met |
 | Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.6 dBc/Hz | -102.3 dBc/Hz (ss_cold) | met |
 | Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.58 % | 2.75 % (ss_cold_bcs) | met |
 | Full swing after enable | at most 2 us | 0.188 us | 0.386 us (ss_cold) | met |
@@ -60,7 +62,7 @@ planted layout fault are caught.
 | Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 525.2 MHz | | met |
 | Output swing at the load | at least 90 % of vdd | 103.3 % | 101.8 % (ff_hot) | met |
 | Bias settling after a supply ramp | at most 2 us | 0 us | 1.058 us (ff_hot) | met |
-| Model frequency error at held-out points, tt | at most 3 % | 0.23 % | | met |
+| Model frequency error at held-out points, tt | at most 3 % | 0.25 % | | met |
 | Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.923 us | met |
 | Supply current with en low (own row) | at most 5 uA | 0.053 uA | 2.08 uA (ff_hot) | met |
 | Period within 2 % after enable (own row) | at most 2 us | 0.307 us | 0.572 us (ss_cold) | met |
@@ -103,11 +105,12 @@ two tiles at most. The cascode source and the band drivers sit at the left
 end in their own n-well at vdd. The ring PMOS share one n-well at `vrail`,
 and the dummy loads' PMOS sit in a separate vdd n-well strip along the row.
 A vss guard ring surrounds the core. The cell is 113.36 um by 45.52 um
-(signoff counts 5170 um^2), and signoff/ring.toml finds no DRC error and a unique LVS match.
+(signoff counts 5170 um^2), and signoff/ring.toml finds no DRC error and a
+unique LVS match.
 
-The wiring below is summed from signoff's extraction of the ring at commit
-@COMMIT@ (`signoff extract signoff/ring.toml cartune_ring`, capacitance
-only). Every ring node is within its 15 fF budget, and the five agree within
+The wiring below is summed from signoff's extraction of the ring in the CI
+run of commit 43f4ff7 (build/signoff/ring/netlists/cartune_ring.spice,
+capacitance only). Every ring node is within its 15 fF budget, and the five agree within
 1.11 fF. doc/notes/layout-ring-first-cut.md describes the three cuts that
 brought the wiring from 27 fF down.
 

@@ -44,14 +44,14 @@ Choose the band with the PLL open: set `vct` to 0.3 V and take the code
 whose frequency lies nearest 500 MHz. The loop then steers `vct`, which
 lands between 0.25 and 0.34 V at the four corners. Adjacent bands overlap by
 9 % or more, so a code never leaves a gap. The tuning gain at 500 MHz is
-210 to 336 MHz/V, and the loop filter should take it from the table below.
+212 to 336 MHz/V, and the loop filter should take it from the table below.
 The `vct` pin has no internal filter, so the loop filter's noise enters the
 phase noise through this gain.
 
 ## Electrical characteristics
 
-All figures come from the signoff run of commit 9b9893d (`signoff run
-signoff/cartune.toml`), at the four corners tt (1.2 V, 27 C), ss_cold (ss,
+All figures come from the clean-clone CI run of commit 43f4ff7 (`bash
+.ci/run`, which runs `signoff run signoff/cartune.toml`), at the four corners tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives)
 and ff_hot (ff, 1.32 V, 105 C, bcs passives). Each simulates the drawn ring
 core as extracted (capacitance only) with the bias and buffer schematics,
@@ -64,9 +64,9 @@ sg13g2_buf_4 inputs and 20 fF of wire.
 | Frequency | band 3, `vct` 0.35 V | 426.9 | 525.2 | 656.3 | MHz | 450 to 550 at tt |
 | `vct` for 500 MHz | band chosen at the corner | 0.256 | 0.256 | 0.331 | V | 0.2 to 0.5 |
 | `vct` for 500 MHz, mismatch | ten samples at tt | 0.248 | | 0.373 | V | 0.2 to 0.5 |
-| Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.73 | 14.95 | 16.43 | % | 10 or more |
-| Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.19 | 10.02 | 11.22 | % | 2 or more |
-| Tuning gain | at 500 MHz | 210.5 | 296.4 | 335.5 | MHz/V | |
+| Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.75 | 14.94 | 16.41 | % | 10 or more |
+| Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.19 | 10.01 | 11.22 | % | 2 or more |
+| Tuning gain | at 500 MHz | 212.2 | 296.4 | 335.5 | MHz/V | |
 | Supply pushing | 1.08 to 1.32 V at fixed band and `vct` | 1.58 | 1.58 | 2.75 | % | 4 at most |
 | Power | 500 MHz | 0.531 | 0.702 | 0.973 | mW | 0.8 at most, tt |
 | Supply current, running | band 3, `vct` 0.35 V | 487.0 | 588.8 | 750.5 | uA | |
@@ -76,14 +76,14 @@ sg13g2_buf_4 inputs and 20 fF of wire.
 | Rise time, 10 to 90 % | at the load | 94.1 | 116.4 | 148.9 | ps | |
 | Fall time, 90 to 10 % | at the load | 95.9 | 105.8 | 138.3 | ps | |
 | Start-up from enable | full swing | 0.154 | 0.188 | 0.386 | us | 2 at most |
-| Settling from enable | period within 2 % | 0.253 | 0.307 | 0.572 | us | 2 at most (own row) |
+| Settling from enable | period within 2 % | 0.252 | 0.307 | 0.572 | us | 2 at most (own row) |
 | Start-up from enable, mismatch | full swing, ten samples | 0.186 | | 0.190 | us | 2 at most (own row) |
 | Settling from enable, mismatch | period within 2 %, ten samples | 0.284 | | 0.338 | us | 2 at most (own row) |
 | Bias settling from a supply ramp | 1 us and 20 us ramps, `en` high | 0 | 0 | 1.058 | us | 2 at most |
 | Bias settling from a supply ramp | ff, 105 C, 1.08 V | | | 0.923 | us | 2 at most (own row) |
 | Phase noise, estimate | 1 MHz offset from 500 MHz | -103.4 | -102.6 | -102.3 | dBc/Hz | -93 at most, -100 at tt (stretch) |
 | Figure of merit, estimate | on macro power | -159.0 | -158.1 | -156.9 | dBc/Hz | -157 at tt (stretch) |
-| Model frequency error | held-out points, tt | | 0.24 | | % | 3 at most |
+| Model frequency error | held-out points, tt | | 0.25 | | % | 3 at most |
 
 The frequency at band 3 and `vct` 0.35 V spreads from 427 to 656 MHz over
 the corners, and the bands bring 500 MHz back into the tuning range at each
@@ -97,10 +97,10 @@ same run.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 411 | 350 | 302 | 264 | 233 | 208 | 185 | 167 |
-| ss_cold | 302 | 264 | 230 | 205 | 180 | 162 | 146 | 132 |
-| ss_cold_bcs | 409 | 358 | 308 | 269 | 239 | 215 | 193 | 175 |
-| ff_hot | 565 | 480 | 411 | 357 | 307 | 271 | 242 | 217 |
+| tt | 412 | 350 | 302 | 263 | 232 | 207 | 185 | 167 |
+| ss_cold | 303 | 264 | 230 | 205 | 180 | 161 | 146 | 132 |
+| ss_cold_bcs | 407 | 358 | 307 | 269 | 238 | 214 | 192 | 175 |
+| ff_hot | 565 | 481 | 411 | 357 | 308 | 271 | 242 | 216 |
 
 The varactors stop tuning near `vct` 0.5 V (0.4 V at ss_cold, read on the
 0.1 V grid of the tuning table), so the flat part of each curve above it is
@@ -124,12 +124,12 @@ same run.
 
 | Path (dBc/Hz at 1 MHz) | tt | ss_cold | ss_cold_bcs | ff_hot |
 |---|---|---|---|---|
-| Ring devices | -107.6 | -108.6 | -108.5 | -106.8 |
+| Ring devices | -107.6 | -108.7 | -108.5 | -106.9 |
 | Current source | -105.4 | -104.3 | -107.0 | -106.9 |
 | Bias and filters | -110.5 | -110.9 | -109.6 | -109.3 |
-| Buffer | -175.8 | -172.9 | -178.5 | -178.0 |
-| Macro noise on `vct` | -163.9 | -166.9 | -168.8 | -164.2 |
-| Total | -102.6 | -102.3 | -103.4 | -102.7 |
+| Buffer | -175.8 | -172.9 | -178.6 | -178.0 |
+| Macro noise on `vct` | -163.9 | -166.9 | -168.8 | -164.1 |
+| Total | -102.6 | -102.3 | -103.4 | -102.8 |
 
 The loop filter's resistors and the bench's drivers are not counted, because
 their noise belongs to the PLL. The current source and the ring devices carry
@@ -142,7 +142,8 @@ most of the noise at every corner.
 ![Start-up after enable](startup.png)
 
 After `en` rises, `clk_out` first goes high while the bias and the buffer's
-self-biased input settle, and the clock appears within about 0.15 us at tt.
+self-biased input settle, and the clock appears about 0.13 us after enable
+at tt.
 The period is within 2 % of its final value 0.31 us after enable at tt and
 0.57 us at ss_cold.
 
@@ -157,11 +158,11 @@ jitter of half the per-period variance that the phase-noise estimate gives.
 the run named in its first line, with the run's phase noise and start-up
 time. The model bench compares the model with the extracted transistors at
 `vct` 0.25 and 0.45 V in every band, points that the fit did not use. The
-largest error is 0.24 %.
+largest error is 0.25 %.
 
 | Model parameter | Value |
 |---|---|
-| Band 0 frequency above the knee (`K`) | 695.4 MHz |
+| Band 0 frequency above the knee (`K`) | 695.2 MHz |
 | One band step (`C_UNIT`) | 0.0918 of C0 |
 | Varactor knee (`KNEE`) | 0.51 V |
 | Phase noise at 1 MHz (`L_DBC`) | -102.6 dBc/Hz |
