@@ -137,8 +137,9 @@ parameter now centres the source and drain contacts on 10 % of the finger in
 the inverters (one 0.4 um landing) and 20 % in the varactors, and the source
 columns stop at their contact. The shorter contacts add a few ohms of source
 and drain spreading resistance, which the capacitance-only extraction leaves
-out, so its effect on frequency has not been simulated. The short varactor contacts also cut the fringe between the
-bank Metal1 columns and the gate poly.
+out, so its effect on frequency has not been simulated. The short varactor
+contacts also cut the fringe between the bank Metal1 columns and the gate
+poly.
 
 Merged gate columns. The varactor rows abut at 0.36 um, twice the gate
 extension, so the two finger columns of each stage are continuous poly through
