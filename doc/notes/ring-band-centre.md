@@ -39,8 +39,8 @@ layout-ring-first-cut.md) is the way to widen it.
 The third cut of the layout brought the wiring to 13.7 to 14.8 fF a node, and
 the CI run of commit 43f4ff7 finds 500 MHz with vct from 0.256 V (tt, band 3)
 to 0.331 V (ff_hot, band 7). The slow corner now has reserve (band 0 at
-ss_cold reaches 500 MHz at 0.259 V), but ff_hot needs the lowest band, 7, so
-the reserve has moved to the fast corner's side. Ten mismatch samples at tt
+ss_cold reaches 500 MHz at 0.259 V), but ff_hot needs the slowest band, 7, so
+the thin reserve has moved to the fast corner. Ten mismatch samples at tt
 give 0.248 to 0.373 V, just below the 0.25 V budget in one sample and well
-inside the 0.2 to 0.5 V limit. Moving the centre would take a fixed load on
-every node of about 3 %, which was not done.
+inside the 0.2 to 0.5 V limit. The bands were not re-centred after the
+third cut.
