@@ -60,7 +60,10 @@ that simulated more than their figures need.
   measured from 20 ns this reads 0.1 to 0.3 % higher (measured at bands 0
   and 7 at tt and ss_cold), the remains of the ring's settling from its kick.
   The model bench uses the same point deck, so the model is compared with
-  runs of the same length.
+  runs of the same length. The knee (`knee_v`, which no row judges) is now read on the
+  0.1 V grid, so ss_cold reads 0.40 V where the 0.05 V grid read 0.45 V, and
+  the 0.42 V budget of the knee can no longer be judged from this bench.
+  `make tune` by hand still sweeps 0 to 0.8 V in 0.05 V steps.
 - The ISF injections are six cycles apart instead of eight, and each shift
   is read over three cycles instead of four. At tt this moved no ISF sample
   by more than 0.03 and the estimate by 0.002 dB. A 20 ps step in place of
