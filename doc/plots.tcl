@@ -26,40 +26,22 @@ proc ::plots::say {text} {
     flush stdout
 }
 
-# Read one corner's tuning table
+# Read one corner's tuning table, every band in order
 proc ::plots::read_tune {path} {
     variable bands
-    set table [::cartune::read_csv $path]
-    if {![dict exists $table band]} {
-        error "table $path: no band column"
-    }
-    set controls {}
-    set names {}
-    foreach name [dict keys $table] {
-        if {$name eq "band"} continue
-        if {![regexp {^vct_(.+)$} $name -> vct] || ![string is double -strict $vct]} {
-            error "table $path: column '$name' is not a vct point"
-        }
-        lappend controls $vct
-        lappend names $name
-    }
-    if {[llength $controls] < 2} {
-        error "table $path: fewer than two vct points"
-    }
-    set codes [dict get $table band]
+    set tune [::cartune::read_tune $path]
+    set codes [dict get $tune bands]
     if {[llength $codes] != $bands} {
         error "table $path: [llength $codes] bands, expected $bands"
     }
-    set rows {}
     set index 0
     foreach code $codes {
         if {$code != $index} {
             error "table $path: row [expr {$index + 2}] holds band $code, expected $index"
         }
-        lappend rows [lmap name $names {lindex [dict get $table $name] $index}]
         incr index
     }
-    return [dict create controls $controls rows $rows]
+    return $tune
 }
 
 # Read every corner's tuning table
@@ -76,22 +58,15 @@ proc ::plots::read_tuning {folder} {
 proc ::plots::fine_span {tune} {
     variable fineLow
     variable fineHigh
-    set window {}
-    set index 0
-    foreach vct [dict get $tune controls] {
-        if {$vct >= $fineLow - 1e-9 && $vct <= $fineHigh + 1e-9} {
-            lappend window $index
-        }
-        incr index
-    }
-    if {[llength $window] < 2} {
+    set controls [dict get $tune controls]
+    if {[llength [::cartune::in_window $controls $controls $fineLow $fineHigh]] < 2} {
         error "fine span: fewer than two vct points between $fineLow and $fineHigh V"
     }
     set smallest Inf
     set worstBand -1
     set band 0
     foreach row [dict get $tune rows] {
-        set span [::cartune::span [lmap k $window {lindex $row $k}]]
+        set span [::cartune::span [::cartune::in_window $controls $row $fineLow $fineHigh]]
         if {$span < $smallest} {
             set smallest $span
             set worstBand $band

@@ -6,44 +6,22 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # Read the tuning table into {band vct hertz} points
 proc read_tune {path} {
-    set table [::cartune::read_csv $path]
-    set header [dict keys $table]
-    if {[lindex $header 0] ne "band"} {
-        error "$path: the header does not begin with band"
-    }
-    set controls {}
-    foreach name [lrange $header 1 end] {
-        if {![regexp {^vct_(\S+)$} $name -> vct] || ![string is double -strict $vct]} {
-            error "$path: column '$name' is not vct_ and a voltage"
-        }
-        lappend controls $name $vct
-    }
-    if {[llength $controls] < 10} {
-        error "$path: [expr {[llength $controls] / 2}] vct columns, 5 needed"
-    }
-
-    # every row a new band code, every cell a frequency in MHz
-    set points {}
-    set bands {}
-    set row 1
-    foreach band [dict get $table band] {
-        incr row
-        if {![string is integer -strict $band] || $band < 0 || $band > 7 || $band in $bands} {
-            error "$path: row $row: '$band' is not a new band code from 0 to 7"
-        }
-        lappend bands $band
-        foreach {name vct} $controls {
-            set value [lindex [dict get $table $name] [expr {$row - 2}]]
-            if {$value <= 0} {
-                error "$path: row $row: '$value' is not a frequency"
-            }
-            lappend points [list $band $vct [expr {$value * 1e6}]]
-        }
+    set tune [::cartune::read_tune $path]
+    set controls [dict get $tune controls]
+    set bands [dict get $tune bands]
+    if {[llength $controls] < 5} {
+        error "$path: [llength $controls] vct columns, 5 needed"
     }
     if {[llength $bands] < 2} {
         error "$path: [llength $bands] bands, 2 needed"
     }
-    return [list [llength $bands] [expr {[llength $controls] / 2}] $points]
+    set points {}
+    foreach band $bands row [dict get $tune rows] {
+        foreach vct $controls value $row {
+            lappend points [list $band $vct [expr {$value * 1e6}]]
+        }
+    }
+    return [list [llength $bands] [llength $controls] $points]
 }
 
 # Read one 'name = number' figure of a log

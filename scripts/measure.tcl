@@ -25,6 +25,53 @@ proc ::cartune::read_csv {path} {
     return [parse_table [string map {, " "} [read_file $path]] $path]
 }
 
+# Read a tuning table: controls in V, band codes, and a row of MHz for each band
+proc ::cartune::read_tune {path} {
+    set table [read_csv $path]
+    set names [dict keys $table]
+    if {[lindex $names 0] ne "band"} {
+        error "table $path: the header does not begin with band"
+    }
+    set controls {}
+    foreach name [lrange $names 1 end] {
+        if {![regexp {^vct_(.+)$} $name -> vct] || ![string is double -strict $vct]} {
+            error "table $path: column '$name' is not a vct point"
+        }
+        lappend controls $vct
+    }
+    set bands {}
+    set rows {}
+    set index 0
+    foreach band [dict get $table band] {
+        if {![string is integer -strict $band] || $band < 0 || $band > 7 || $band in $bands} {
+            error "table $path: row [expr {$index + 2}]: '$band' is not a new band code from 0 to 7"
+        }
+        set row {}
+        foreach name [lrange $names 1 end] {
+            set value [lindex [dict get $table $name] $index]
+            if {$value <= 0} {
+                error "table $path: row [expr {$index + 2}]: '$value' is not a frequency"
+            }
+            lappend row $value
+        }
+        lappend bands $band
+        lappend rows $row
+        incr index
+    }
+    return [dict create controls $controls bands $bands rows $rows]
+}
+
+# Values whose control lies within a window, ends included
+proc ::cartune::in_window {controls values low high} {
+    set kept {}
+    foreach control $controls value $values {
+        if {$control >= $low - 1e-9 && $control <= $high + 1e-9} {
+            lappend kept $value
+        }
+    }
+    return $kept
+}
+
 # Parse a table's text into columns by header name
 proc ::cartune::parse_table {text path} {
     set lines [split [string trim $text] \n]

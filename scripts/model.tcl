@@ -13,27 +13,6 @@ proc say {text} {
     flush stdout
 }
 
-# Committed figures and fit points of the parameter file
-proc committed {path} {
-    set text [::cartune::read_file $path]
-    set figures {}
-    foreach name {L_DBC T_START} {
-        if {![regexp "localparam real $name = (\[^;\]+);" $text -> value] || ![string is double -strict $value]} {
-            error "$path holds no $name"
-        }
-        dict set figures $name $value
-    }
-    set points {}
-    foreach {line band vct} [regexp -all -inline -line {^//\s+(\d)\s+(\d\.\d+)\s+\S+\s+\S+$} $text] {
-        lappend points [list $band [format %.2f $vct]]
-    }
-    if {[llength $points] == 0} {
-        error "$path lists no fit points"
-    }
-    dict set figures points $points
-    return $figures
-}
-
 proc wave_name {band vct} {
     return [format "model_b%d_v%03d.txt" $band [expr {round($vct * 100)}]]
 }
@@ -41,12 +20,13 @@ proc wave_name {band vct} {
 proc main {} {
     global controls parameters
     lassign [::cartune::run_files] header netlist folder vdd
-    set figures [committed $parameters]
+    set figures [::cartune::model_parameters $parameters]
 
     # refuse a point that the fit has seen
     foreach band {0 1 2 3 4 5 6 7} {
         foreach vct $controls {
-            if {[list $band [format %.2f $vct]] in [dict get $figures points]} {
+            if {[lsearch -exact [lmap point [dict get $figures points] {
+                    format "%d %.2f" {*}[lrange $point 0 1]}] [format "%d %.2f" $band $vct]] >= 0} {
                 error "band $band, vct $vct V is a fit point, so it cannot test the model"
             }
         }

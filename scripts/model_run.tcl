@@ -7,6 +7,33 @@ namespace eval ::cartune {
     variable modelImages {}
 }
 
+# Committed model parameters, and the table points the fit recorded as {band vct hertz}
+proc ::cartune::model_parameters {path} {
+    set text [read_file $path]
+    set parameters {}
+    foreach {line name value} [regexp -all -inline -line {^localparam real (\w+) = ([^;]+);$} $text] {
+        if {![string is double -strict $value]} {
+            error "$path: $name = '$value' is not a number"
+        }
+        dict set parameters $name $value
+    }
+    foreach name {K C0 C_UNIT KNEE L_DBC L_OFFSET F0 T_START} {
+        if {![dict exists $parameters $name]} {
+            error "$path holds no $name"
+        }
+    }
+    set points {}
+    foreach {line band vct table fit} [regexp -all -inline -line \
+            {^//\s+(\d)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)$} $text] {
+        lappend points [list $band $vct [expr {$table * 1e6}]]
+    }
+    if {[llength $points] == 0} {
+        error "$path lists no fit points"
+    }
+    dict set parameters points $points
+    return $parameters
+}
+
 # Compile the model bench into a folder, once per folder
 proc ::cartune::model_compile {folder} {
     variable root

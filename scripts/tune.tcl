@@ -50,19 +50,12 @@ proc figures {table controls} {
     set spans {}
     set overlaps {}
     set knees {}
-    set fine {}
-    foreach vct $controls {
-        if {$vct >= 0.1 - 1e-9 && $vct <= 0.6 + 1e-9} {
-            lappend fine $vct
-        }
-    }
     for {set band 0} {$band < 8} {incr band} {
-        set inWindow {}
-        foreach vct $fine {lappend inWindow [dict get $table $band $vct]}
-        dict set ranges $band $inWindow
-        lappend spans [::cartune::span $inWindow]
         set all {}
         foreach vct $controls {lappend all [dict get $table $band $vct]}
+        set inWindow [::cartune::in_window $controls $all 0.1 0.6]
+        dict set ranges $band $inWindow
+        lappend spans [::cartune::span $inWindow]
         lappend knees [::cartune::knee $controls $all]
     }
     for {set band 0} {$band < 7} {incr band} {
