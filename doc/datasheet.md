@@ -157,8 +157,8 @@ jitter of half the per-period variance that the phase-noise estimate gives.
 `model/cartune_params.svh` holds the values fitted to the tt tuning table of
 the run named in its first line, with the run's phase noise and start-up
 time. The model bench compares the model with the extracted transistors at
-`vct` 0.25 and 0.45 V in every band, points that the fit did not use. The
-largest error is 0.25 %.
+`vct` 0.25 and 0.45 V in every band, points that the fit did not use. In the
+CI run of commit 43f4ff7 the largest error is 0.25 %.
 
 | Model parameter | Value |
 |---|---|
@@ -174,7 +174,8 @@ largest error is 0.25 %.
 
 Only the ring core (cartune_ring) is drawn. It measures 113.36 um by
 45.52 um, passes signoff's DRC and LVS (signoff/ring.toml), and each ring
-node carries 13.7 to 14.8 fF of wiring in its extraction. The bias and the
+node carries 13.7 to 14.8 fF of wiring in its extraction in the CI run of
+commit 43f4ff7. The bias and the
 buffer are schematics, so the whole macro has no layout yet.
 
 ## Logic
