@@ -19,17 +19,27 @@ CELLS := cartune_bias cartune_ring cartune_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIMULATE = tclsh scripts/run.tcl
-LAYOUT := build/layout/cartune_ring.gds
+LEAF_GDS := $(CELLS:%=build/layout/%.gds)
+TOP_GDS := build/layout/cartune.gds
+LEF := build/layout/cartune.lef
+MACRO_NETLIST := build/netlist/cartune_macro.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONDITIONS = $(CORNER) $(TEMP) $(VDD) "$(PASSIVES)" $(VCT) $(BAND)
 
 .PHONY: all netlist sim op500 startup startup_short bias_start ring_osc buf_drive tune pnoise \
-	test unit signoff gds layout pex model plots clean
+	test unit signoff gds layout pex lef model plots clean
 
 all: netlist
 
-# Schematics to SPICE, one leaf a file
-netlist: $(NETLISTS)
+# Schematics to SPICE, one leaf a file, and the top with its leaves for the macro's LVS
+netlist: $(NETLISTS) $(MACRO_NETLIST)
+
+# The bias schematic is typed out from the device table that layout/bias.tcl reads too
+xschem/cartune_bias.sch: $(wildcard xschem/gen_bias.tcl xschem/bias_sizes.tcl)
+	tclsh xschem/gen_bias.tcl > $@.new && mv $@.new $@
+
+$(MACRO_NETLIST): spice/cartune.spice $(NETLISTS)
+	cat $^ > $@
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -55,30 +65,62 @@ unit:
 	@mkdir -p build
 	@set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/unit.log
 
-signoff: netlist gds
+signoff: netlist gds $(if $(wildcard layout/lef.tcl),lef)
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-# Ring core layout from its Magic script, then the kit's DRC through signoff
-gds: $(LAYOUT)
+# Leaf layouts from their Magic scripts, then the assembled top, each once its script exists
+DRAWN_GDS := $(foreach cell,ring bias buf,$(if $(wildcard layout/$(cell).tcl),build/layout/cartune_$(cell).gds)) \
+	$(if $(wildcard layout/cartune.tcl),$(TOP_GDS))
 
-$(LAYOUT): layout/ring.tcl layout/rhigh_marks.py xschem/ring_sizes.tcl
+gds: $(DRAWN_GDS)
+
+# Run one Magic layout script; its log goes beside the GDS
+define draw
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1 \
-		|| { tail -n 20 build/layout/ring.log; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@"; tail -n 20 build/layout/ring.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$(basename $(notdir $<)).log 2>&1 \
+		|| { tail -n 20 build/layout/$(basename $(notdir $<)).log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -n 20 build/layout/$(basename $(notdir $<)).log; exit 1; }
+endef
 
+build/layout/cartune_ring.gds: layout/ring.tcl layout/rhigh_marks.py xschem/ring_sizes.tcl
+	$(draw)
+
+build/layout/cartune_bias.gds: layout/bias.tcl layout/rhigh_marks.py $(wildcard xschem/bias_sizes.tcl)
+	$(draw)
+
+build/layout/cartune_buf.gds: layout/buf.tcl layout/rhigh_marks.py
+	$(draw)
+
+$(TOP_GDS): layout/cartune.tcl $(LEAF_GDS)
+	$(draw)
+
+# Abstract of the macro, with every metal obstructed but the pins
+lef: $(LEF)
+
+$(LEF): layout/lef.tcl $(TOP_GDS)
+	$(draw)
+
+# The kit's DRC through signoff on every drawn cell, then the project's own rule margins
 layout: netlist gds
-	signoff run signoff/ring.toml --only drc
-	tclsh layout/rules.tcl $(LAYOUT) cartune_ring
+	@for cell in cartune_ring cartune_bias cartune_buf cartune; do \
+		config=signoff/$$(case $$cell in cartune_*) echo $${cell#cartune_};; *) echo macro;; esac).toml; \
+		echo "layout: DRC of $$cell ($$config)"; \
+		signoff run $$config --only drc || exit 1; \
+		tclsh layout/rules.tcl build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
-# LVS and extraction through signoff, then tune and pnoise on the extracted ring
-pex: netlist gds
-	signoff run signoff/ring.toml --only lvs
-	signoff extract signoff/ring.toml cartune_ring
+# LVS and extraction of every drawn cell through signoff, then tune and pnoise on the extracted leaves
+pex: netlist gds $(if $(wildcard layout/lef.tcl),lef)
+	@for cell in cartune_ring cartune_bias cartune_buf cartune; do \
+		config=signoff/$$(case $$cell in cartune_*) echo $${cell#cartune_};; *) echo macro;; esac).toml; \
+		echo "pex: LVS and extraction of $$cell ($$config)"; \
+		signoff run $$config --only lvs || exit 1; \
+		signoff extract $$config $$cell || exit 1; \
+	done
 	@$(MAKE) --no-print-directory tune pnoise
 
 # Datasheet plots from the tables of a finished signoff run
