@@ -46,19 +46,25 @@ file mkdir $folder
 ::cartune::spiceinit $folder
 set header [file join $folder header.spice]
 ::cartune::write_file $header [::cartune::header $process $temp $vdd $passive]
-# Take the extracted ring once make pex has written it
+# Take each extracted leaf once make pex has written it
+set sources {
+    cartune_ring {layout/ring.tcl xschem/ring_sizes.tcl xschem/cartune_ring.sch xschem/cartune_stage.sch}
+    cartune_bias {layout/bias.tcl xschem/bias_sizes.tcl xschem/cartune_bias.sch}
+    cartune_buf {layout/buf.tcl xschem/cartune_buf.sch}
+}
 set cells {}
-foreach cell {cartune_bias cartune_ring cartune_buf} {
+dict for {cell inputs} $sources {
     set schematic [file join $root build netlist $cell.spice]
     set extracted [file join $root build extracted $cell.spice]
-    if {$cell eq "cartune_ring" && [file exists $extracted]} {
-        foreach source {layout/ring.tcl xschem/ring_sizes.tcl xschem/cartune_ring.sch xschem/cartune_stage.sch} {
-            if {[file mtime $extracted] < [file mtime [file join $root $source]]} {
+    if {[file exists $extracted]} {
+        foreach source $inputs {
+            set path [file join $root $source]
+            if {[file exists $path] && [file mtime $extracted] < [file mtime $path]} {
                 puts "cartune: note that $extracted is older than $source, run make pex"
                 break
             }
         }
-        puts "cartune: cartune_ring from the extracted layout, $extracted"
+        puts "cartune: $cell from the extracted layout, $extracted"
         append cells [::cartune::read_file $extracted]
     } else {
         puts "cartune: $cell from the schematic, $schematic"
