@@ -65,12 +65,24 @@ unit:
 	@mkdir -p build
 	@set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/unit.log
 
+# The whole-macro configuration runs longest, so the drawn cells' configurations
+# run beside it, one after another, and each log is printed once all have ended
 signoff: netlist gds $(if $(wildcard layout/lef.tcl),lef)
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p build/logs; \
+	echo "signoff run signoff/cartune.toml, beside the drawn cells' configurations"; \
+	signoff run signoff/cartune.toml > build/logs/cartune.log 2>&1 & whole=$$!; \
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml|signoff/cartune.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config > build/logs/$$name.log 2>&1 || status=1; \
+		cat build/logs/$$name.log; \
+	done; \
+	wait $$whole || status=1; \
+	echo "signoff run signoff/cartune.toml"; \
+	cat build/logs/cartune.log; \
+	exit $$status
 
 # Leaf layouts from their Magic scripts, then the assembled top, each once its script exists
 DRAWN_GDS := $(foreach cell,ring bias buf,$(if $(wildcard layout/$(cell).tcl),build/layout/cartune_$(cell).gds)) \
