@@ -518,7 +518,11 @@ set end_well_x1 -2.5
 set block_x0 [expr {$end_well_x1 - 0.5 - $block_width}]
 set x_pcas [expr {$block_x0 - 0.8}]
 set x_pgate [expr {$block_x0 - 1.5}]
-set x_vdd [expr {$block_x0 - 2.2}]
+# The vdd bus runs on metal3 left of the pgate and pcas columns, which the bias
+# reaches on metal2 underneath it
+set bus_x1 [expr {$block_x0 - 2.0}]
+set bus_x0 [expr {$bus_x1 - 2.2}]
+set x_vdd [expr {($bus_x0 + $bus_x1) / 2.0}]
 set x_mid -2.0
 set x_vrail -1.3
 puts "ring: end block $source_rows rows of $source_fingers source fingers"
@@ -605,6 +609,7 @@ for {set row 0} {$row < $source_rows} {incr row} {
     set s [mos pmos $block_x0 [expr {$y + 1.5}] $src_w [dict get $dev(src) l] $source_fingers top]
     foreach i [columns_of $s 0] {column_to $s $i [expr {$y + 1.0}]}
     set ymid [expr {([dict get $s y0] + [dict get $s y1]) / 2.0}]
+    lappend feed_rows [list $y [expr {$ymid - 0.6}]]
     foreach i [columns_of $s 1] {vias [lindex [dict get $s columns] $i] $ymid 1 2}
     hbar metal2 [expr {[lindex [dict get $s columns] 1] - 0.15}] [expr {$x_mid + 0.15}] $ymid 0.3
     vias $x_mid $ymid 2 3
@@ -618,17 +623,35 @@ set end_well_y1 [expr {$y - 0.2}]
 
 # Tie the end block well to vdd
 rect nwell [expr {$block_x0 - 0.5}] $end_well_y0 $end_well_x1 $end_well_y1
+set block_x1 [expr {$block_x0 + $block_width}]
 foreach {y0 y1} $ties {
-    tie n [expr {$block_x0 - 0.2}] [expr {$block_x0 + $block_width + 0.2}] $y0 $y1
-    hbar metal1 [expr {$x_vdd - 0.13}] [expr {$block_x0 + 0.5}] [expr {($y0 + $y1) / 2.0}] 0.4
-    vias $x_vdd [expr {($y0 + $y1) / 2.0}] 1 2
+    tie n [expr {$block_x0 - 0.2}] [expr {$block_x1 + 0.2}] $y0 $y1
 }
+
+# Feed each source row from the vdd bus
+# Via1 rows sit on the tie rail above and below its diffusion contacts, and the
+# metal2 and metal3 straps run over the lower part of the source fingers up to
+# the drain strap, so the 500 uA spreads with well under 0.5 mV of drop.
+foreach feed $feed_rows {
+    lassign $feed y0 top
+    rect metal2 [expr {$block_x0 - 0.2}] $y0 [expr {$block_x1 + 0.2}] $top
+    rect metal3 $bus_x0 $y0 [expr {$block_x1 + 0.2}] $top
+    foreach offset {0.1 0.7} {
+        rect via1 [expr {$block_x0 - 0.1}] [expr {$y0 + $offset}] [expr {$block_x1 + 0.1}] [expr {$y0 + $offset + 0.2}]
+    }
+    rect via2 [expr {$block_x0 - 0.1}] [expr {$y0 + 1.1}] [expr {$block_x1 + 0.1}] [expr {$top - 0.1}]
+    lappend feed_mids [expr {($y0 + $top) / 2.0}]
+}
+set logic_tie_mid [expr {($logic_tie_y0 + $logic_tie_y1) / 2.0}]
+rect metal3 $bus_x0 [expr {$logic_tie_mid - 0.3}] $bus_x1 [lindex $feed_rows end 1]
+
+# Tie the band drivers to the bus
+hbar metal1 [expr {$x_vdd - 0.13}] [expr {$block_x0 + 0.5}] $logic_tie_mid 0.4
+vias $x_vdd $logic_tie_mid 1 3
 
 # Join the end block straps
 set vdd_link_y [expr {($vdd_tie_y0 + $vdd_tie_y1) / 2.0}]
 set vrail_link_y [expr {($vrail_tie_y0 + $vrail_tie_y1) / 2.0}]
-vbar metal2 $x_vdd [expr {($logic_tie_y0 + $logic_tie_y1) / 2.0 - 0.2}] \
-    [expr {max(([lindex $ties end-1] + [lindex $ties end]) / 2.0, $vdd_link_y) + 0.2}] 0.3
 vbar metal2 $x_pgate [expr {[lindex $src_gates 0] - 0.2}] [expr {[lindex $src_gates end] + 0.2}] 0.3
 vbar metal2 $x_pcas [expr {[lindex $cas_gates 0] - 0.2}] [expr {[lindex $cas_gates end] + 0.2}] 0.3
 vbar metal3 $x_mid [expr {$mid_bottom}] [expr {$mid_top + 0.2}] 0.3
@@ -638,8 +661,9 @@ vias $x_vrail $vrail_link_y 1 2
 
 # Reach the load well tie over metal4
 vias -0.1 $vdd_link_y 1 4
-hbar metal4 $x_vdd -0.1 $vdd_link_y 0.4
-vias $x_vdd $vdd_link_y 2 4
+set x_link [expr {$block_x1 - 0.2}]
+hbar metal4 $x_link -0.1 $vdd_link_y 0.4
+vias $x_link $vdd_link_y 3 4
 
 # Draw bank and vct straps across the tiles
 puts "ring: drawing bank and vct straps"
@@ -656,7 +680,7 @@ foreach net [array names strap_y] {
 
 # Close a vss guard ring around the core
 puts "ring: drawing guard ring"
-set core_x0 [expr {$x_vdd - 0.5}]
+set core_x0 [expr {$bus_x0 - 0.3}]
 set core_y0 [expr {$rail_y(r0) - 0.2}]
 set core_x1 [expr {max($row_right + 0.6, $res_right + 0.5)}]
 set core_y1 [expr {max($end_well_y1, $rail_y(r3) + $rail_h)}]
@@ -682,7 +706,7 @@ tie p [expr {$ring_x0 + 0.3}] -0.1 $rail_y(r0) [expr {$rail_y(r0) + $rail_h}]
 
 # Label the ports in SPICE order
 puts "ring: labelling ports"
-label_port vdd metal2 $x_vdd [expr {$logic_tie_y0 + 0.5}]
+label_port vdd metal3 $x_vdd [expr {([lindex $feed_mids 0] + [lindex $feed_mids end]) / 2.0}]
 label_port vss metal1 [expr {$ring_x0 + 0.3}] [expr {($ring_y0 + $ring_y1) / 2.0}]
 label_port en {*}$label_at(en)
 label_port vct metal3 [expr {$row_right - 0.5}] [lindex $strap_y(vct) 0]
