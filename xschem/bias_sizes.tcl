@@ -3,6 +3,8 @@
 # Read by xschem/gen_bias.tcl for the schematic and by layout/bias.tcl for the
 # layout. Each row is name, type, nets, size and reason. MOS nets are d g s b,
 # resistor nets the two ends (body at vss), capacitor nets top and bottom plate.
+# A resistor with series=N is N equal straight segments in series, each with
+# its own end contacts, as it is drawn. A capacitor with m=N is N equal units.
 set bias_groups {
     {Enable inverter} {
         {MINV0N n     {enb en vss vss} {w=0.5u l=0.13u ng=1} {minimum inverter for enb}}
@@ -14,9 +16,9 @@ set bias_groups {
         {MP2    p     {p2m np vdd vdd} {w=5u l=1u ng=1} {ring finger copy at 10 uA}}
         {MQ2    p     {np pcasi p2m vdd} {w=20u l=2u ng=1} {matches MQ1}}
         {MN1    n     {nb nb vss vss} {w=40u l=4u ng=2} {weak inversion unit, 4u cuts DIBL}}
-        {MC2    n     {np vnc n2m vss} {w=40u l=1u ng=2} {cascode cuts supply sensitivity}}
+        {MC2    n     {np vnc n2m vss} {w=40u l=1u ng=1} {cascode cuts supply sensitivity}}
         {MN2    n     {n2m nb ns vss} {w=160u l=4u ng=8} {four units, K = 4}}
-        {RS     rsil  {ns vss} {w=0.5u l=405u} {sets 10 uA at typical}}
+        {RS     rsil  {ns vss} {w=0.5u l=25.775u series=15} {sets 10 uA at typical, 405 um drawn as 15 segments}}
     }
     {NMOS cascode bias} {
         {MPB    p     {pbx np vdd vdd} {w=2.5u l=1u ng=1} {half finger, 5 uA}}
@@ -47,34 +49,34 @@ set bias_groups {
     {Output branch} {
         {MOS    p     {pom pdiode vdd vdd} {w=5u l=1u ng=1} {one ring source finger}}
         {MOC    p     {pdiode pcasi pom vdd} {w=5u l=0.3u ng=1} {one ring cascode finger}}
-        {MOK    n     {pdiode vnc onm vss} {w=40u l=1u ng=2} {holds MON Vds at MN1}}
+        {MOK    n     {pdiode vnc onm vss} {w=40u l=1u ng=1} {holds MON Vds at MN1}}
         {MON    n     {onm nb vss vss} {w=40u l=4u ng=2} {one unit, 10 uA}}
     }
     {Filter and bypass} {
-        {RF     rhigh {pdiode pgate} {w=0.5u l=676u} {2 MOhm, corner under 10 kHz}}
-        {CF     cmim  {pgate vdd} {w=116u l=116u m=1} {20 pF to vdd}}
+        {RF     rhigh {pdiode pgate} {w=0.5u l=25.895u series=26} {2 MOhm, corner under 10 kHz, 26 segments}}
+        {CF     cmim  {pgate vdd} {w=29u l=29u m=16} {20 pF to vdd, 4 by 4 units}}
         {BPN    n     {pdiode byp pgate vss} {w=10u l=0.13u ng=1} {low Ron at 1.08 V cold}}
         {BPP    p     {pdiode bypb pgate vdd} {w=20u l=0.13u ng=1} {low Ron at 1.08 V cold}}
     }
     {pcas filter} {
-        {RC     rhigh {pcasi pcas} {w=0.5u l=676u} {2 MOhm, keeps multiplier noise off}}
-        {CC     cmim  {pcas vdd} {w=37u l=37u m=1} {2 pF, corner near 40 kHz}}
+        {RC     rhigh {pcasi pcas} {w=0.5u l=25.895u series=26} {2 MOhm, keeps multiplier noise off, 26 segments}}
+        {CC     cmim  {pcas vdd} {w=26.15u l=26.15u m=2} {2 pF, corner near 40 kHz, two units}}
         {BCN    n     {pcasi byp pcas vss} {w=2u l=0.13u ng=1} {bypass while the timer runs}}
         {BCP    p     {pcasi bypb pcas vdd} {w=4u l=0.13u ng=1} {bypass while the timer runs}}
     }
     {pgate driver} {
-        {MDS    p     {dm pdiode vdd vdd} {w=50u l=1u ng=10} {ten source fingers}}
-        {MDC    p     {drv pcasd dm vdd} {w=50u l=0.3u ng=10} {ten cascode fingers}}
-        {MDK    n     {drv vncd dnm vss} {w=400u l=1u ng=20} {ten times MOK}}
-        {MDN    n     {dnm nbd vss vss} {w=200u l=2u ng=20} {ten units, 100 uA}}
+        {MDS    p     {dm pdiode vdd vdd} {w=50u l=1u ng=2} {ten MOS fingers of W in two fingers}}
+        {MDC    p     {drv pcasd dm vdd} {w=50u l=0.3u ng=2} {ten MOC fingers of W in two fingers}}
+        {MDK    n     {drv vncd dnm vss} {w=400u l=1u ng=10} {ten times MOK, few wide fingers}}
+        {MDN    n     {dnm nbd vss vss} {w=200u l=2u ng=5} {ten units, 100 uA, few wide fingers}}
         {DTN    n     {drv drvon pdiode vss} {w=10u l=0.13u ng=1} {carries the 100 uA slew}}
         {DTP    p     {drv drvonb pdiode vdd} {w=20u l=0.13u ng=1} {carries the 100 uA slew}}
     }
     {Driver bias} {
         {MGP    p     {pdx npd vdd vdd} {w=5u l=1u ng=1} {copy of MP1}}
         {MGQ    p     {vncd pcasd pdx vdd} {w=20u l=2u ng=1} {copy of MQ1}}
-        {MGC    n     {vncd vncd nbd vss} {w=40u l=1u ng=2} {MOK copy, own cascode gate}}
-        {MGD    n     {nbd nbd vss vss} {w=20u l=2u ng=2} {MN1 copy, own sink gate}}
+        {MGC    n     {vncd vncd nbd vss} {w=40u l=1u ng=1} {MOK copy, own cascode gate}}
+        {MGD    n     {nbd nbd vss vss} {w=20u l=2u ng=1} {MN1 copy, own sink gate}}
         {MGR    n     {nbd drvonb vss vss} {w=0.5u l=0.13u ng=1} {minimum switch, static}}
     }
     {Driver gate isolation} {
@@ -97,7 +99,7 @@ set bias_groups {
     }
     {Bypass timer} {
         {MT     p     {vt pgate vdd vdd} {w=0.5u l=24u ng=1} {about 70 nA, outlasts a 20 us ramp}}
-        {CT     cmim  {vt vss} {w=42u l=42u m=1} {2.6 pF, bypass open after 13 to 38 us}}
+        {CT     cmim  {vt vss} {w=29.7u l=29.7u m=2} {2.6 pF, bypass open after 13 to 38 us, two units}}
         {MTR    n     {vt enb vss vss} {w=1u l=0.13u ng=1} {resets timer, beats MTL}}
         {MTL    p     {vt byp vdd vdd} {w=0.5u l=1u ng=1} {latches the expired timer}}
         {I1N    n     {byp vt vss vss} {w=0.5u l=1u ng=1} {long, limits crowbar current}}

@@ -60,9 +60,26 @@ foreach {title devices} $bias_groups {
                 pin_label [expr {$x + 20}] $y $body 1
             }
             rsil - rhigh {
-                emit "C {sg13g2_pr/$type.sym} $x $y 0 0 {name=$name\n[params $size]\nmodel=$type\nbody=vss\nspiceprefix=X\nb=0\nm=1\n}"
-                pin_label $x [expr {$y - 30}] [lindex $nets 0] 1
-                pin_label $x [expr {$y + 30}] [lindex $nets 1] 1
+                # Expand a segmented resistor into its segments in series
+                set count 1
+                set segment {}
+                foreach item $size {
+                    if {[string match series=* $item]} {
+                        set count [string range $item 7 end]
+                    } else {
+                        lappend segment $item
+                    }
+                }
+                set top [lindex $nets 0]
+                for {set k 1} {$k <= $count} {incr k} {
+                    set bottom [expr {$k == $count ? [lindex $nets 1] : "[string tolower $name]_$k"}]
+                    set instance [expr {$count > 1 ? "${name}_$k" : $name}]
+                    set sx [expr {$x + ($k - 1) * 10}]
+                    emit "C {sg13g2_pr/$type.sym} $sx $y 0 0 {name=$instance\n[params $segment]\nmodel=$type\nbody=vss\nspiceprefix=X\nb=0\nm=1\n}"
+                    pin_label $sx [expr {$y - 30}] $top 1
+                    pin_label $sx [expr {$y + 30}] $bottom 1
+                    set top $bottom
+                }
             }
             cmim {
                 emit "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name\nmodel=cap_cmim\n[params $size]\nspiceprefix=X}"
