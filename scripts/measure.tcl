@@ -146,6 +146,20 @@ proc ::cartune::after_time {crossingTimes start} {
     return $kept
 }
 
+# First rising crossing after a time, and how long the wave stays above the level
+proc ::cartune::first_pulse {times values level start} {
+    set rises [after_time [crossings $times $values $level rise] $start]
+    if {[llength $rises] == 0} {
+        error "first pulse: no rising crossing of $level after $start s"
+    }
+    set rise [lindex $rises 0]
+    set falls [after_time [crossings $times $values $level fall] $rise]
+    if {[llength $falls] == 0} {
+        error "first pulse: the wave rises at $rise s and never falls again"
+    }
+    return [list $rise [expr {[lindex $falls 0] - $rise}]]
+}
+
 # Mean frequency from rising crossings after the settling time
 proc ::cartune::frequency {times values level {settle 0.0}} {
     set edges [after_time [crossings $times $values $level rise] $settle]

@@ -75,6 +75,17 @@ proc post_startup {} {
     } else {
         report t_full_swing_us [expr {$swing / 1e-6}]
     }
+    # the first high pulse after enable must be a clock cycle, not a level
+    # held until the ring runs, which a counter would take for an extra edge
+    if {[catch {::cartune::first_pulse $times $clock $middle $enable} pulse]} {
+        puts "post startup: $pulse, so t_first_rise_us and first_high_ns are 999"
+        report t_first_rise_us 999
+        report first_high_ns 999
+    } else {
+        lassign $pulse rise width
+        report t_first_rise_us [expr {($rise - $enable) / 1e-6}]
+        report first_high_ns [expr {$width / 1e-9}]
+    }
     set edges [::cartune::crossings $times $clock $middle rise]
     if {[catch {::cartune::settle_time $edges $period 0.02 $enable} settle]} {
         puts [format "post startup: %s by %.2f us, so t_settle_us is 999" $settle [expr {$stop / 1e-6}]]

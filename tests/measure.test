@@ -127,6 +127,44 @@ test full-swing-never "a wave stuck at half swing fails" -body {
     ::cartune::full_swing_time $t $v 1.2 0.0
 } -returnCodes error -match glob -result {full swing: the last cycle*}
 
+test first-pulse-clock "a clock from 20 ns gives its first edge and a half period" -body {
+    # low until 20 ns, then 500 MHz at 40 % duty
+    lassign [wave 40e-9 10e-12 {
+        if {$t < 20e-9} {expr {0.0}} else {
+            expr {fmod($t - 20e-9, 2e-9) < 0.8e-9 ? 1.2 : 0.0}
+        }
+    }] t v
+    lassign [::cartune::first_pulse $t $v 0.6 5e-9] rise width
+    list [format %.1f [expr {$rise * 1e9}]] [format %.1f [expr {$width * 1e9}]]
+} -result {20.0 0.8}
+
+test first-pulse-long "a level held high at enable reads as one long pulse" -body {
+    # high from 5.5 ns to 130 ns, then the clock, low after the rise is an edge too
+    lassign [wave 160e-9 50e-12 {
+        if {$t < 5.5e-9} {expr {0.0}} elseif {$t < 130e-9} {expr {1.2}} else {
+            expr {fmod($t - 130e-9, 2e-9) < 1e-9 ? 0.0 : 1.2}
+        }
+    }] t v
+    lassign [::cartune::first_pulse $t $v 0.6 5e-9] rise width
+    list [format %.1f [expr {$rise * 1e9}]] [format %.1f [expr {$width * 1e9}]]
+} -result {5.5 124.5}
+
+test first-pulse-start "edges before the start time do not count" -body {
+    lassign [wave 40e-9 10e-12 {expr {fmod($t, 10e-9) < 3e-9 && $t > 1e-9 ? 1.2 : 0.0}}] t v
+    lassign [::cartune::first_pulse $t $v 0.6 12e-9] rise width
+    list [format %.1f [expr {$rise * 1e9}]] [format %.1f [expr {$width * 1e9}]]
+} -result {20.0 3.0}
+
+test first-pulse-stuck-high "a wave that never falls again fails" -body {
+    lassign [wave 20e-9 10e-12 {expr {$t < 5e-9 ? 0.0 : 1.2}}] t v
+    ::cartune::first_pulse $t $v 0.6 0.0
+} -returnCodes error -match glob -result {first pulse: the wave rises*never falls again}
+
+test first-pulse-flat "a wave that never rises fails" -body {
+    lassign [wave 20e-9 10e-12 {expr {0.1}}] t v
+    ::cartune::first_pulse $t $v 0.6 0.0
+} -returnCodes error -match glob -result {first pulse: no rising crossing*}
+
 test settle-period "periods settle 2 % after the third edge" -body {
     set edges {0 3e-9 5.5e-9 7.52e-9 9.52e-9 11.52e-9 13.52e-9}
     format %.2f [expr {[::cartune::settle_time $edges 2e-9 0.02 0.0] * 1e9}]
