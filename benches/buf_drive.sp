@@ -2,10 +2,12 @@ cartune_buf drive testbench
 .include sg13g2_stdcell.spice
 
 * Set the stimulus
+* The ring holds node 1 at vss for tidle after enable, as it does until it
+* starts (0.13 us at tt, later at the slow corners).
 .param amp=0.75 freq=500e6 tedge=200p
-.param ten=20n ncycles={floor(200n*freq+0.5)}
-.param toff={ten+ncycles/freq} tstop={toff+80n}
-.csparam vdd={vdd} freq={freq} ten={ten} toff={toff} tstop={tstop}
+.param ten=20n tidle=130n ncycles={floor(200n*freq+0.5)}
+.param tring={ten+tidle} toff={tring+ncycles/freq} tstop={toff+80n}
+.csparam vdd={vdd} freq={freq} ten={ten} tring={tring} toff={toff} tstop={tstop}
 
 * Power the buffer from its own source
 vdd_buf vdd 0 {vdd}
@@ -19,7 +21,7 @@ xen_buf en en_drive vddl vss sg13g2_buf_1
 * Drive in like ring node 1 behind its source impedance
 * Stop the trapezoid at toff, where it is at 0 V, because the ring holds the
 * node at vss while disabled.
-vring_pulse ring_pulse 0 pulse(0 {amp} {ten} {tedge} {tedge} {0.5/freq-tedge} {1/freq})
+vring_pulse ring_pulse 0 pulse(0 {amp} {tring} {tedge} {tedge} {0.5/freq-tedge} {1/freq})
 bring ring 0 v = v(ring_pulse) * (time < {toff} ? 1 : 0)
 rring ring in 2k
 
@@ -33,7 +35,7 @@ xload4 load4 out vddl vss sg13g2_buf_4
 cwire out vss 20f
 
 .control
-save v(out) v(en) i(vdd_buf)
+save v(out) v(en) i(vdd_buf) v(xbuf.gate1) v(xbuf.stage1)
 tran 2p $&tstop 0 10p
 
 let period = 1/freq
@@ -84,24 +86,47 @@ let idd_off = -1
 meas tran idd_off avg i(vdd_buf) from=$&t_idle to=$&tstop
 let idd_off_ua = -idd_off*1e6
 
-* Time the re-centring from en rising to the first full low and high of out
-let v_low = 0.1*vdd
-let v_high = 0.9*vdd
+* Count rising edges of out between enable and the first input edge
+* A run or measure that fails leaves the count at 999. Out sitting above
+* half vdd without a rising edge counts as one edge.
+let early_edges = 999
 let t_en = -1
-let t_low = -1
-let t_high = -1
 meas tran t_en when v(en)=$&vhalf rise=1
-meas tran t_low when v(out)=$&v_low fall=1 td=$&t_en
-meas tran t_high when v(out)=$&v_high rise=1 td=$&t_low
-let t_recentre_ns = (t_high - t_en)*1e9
-if t_en < 0 or t_low < 0 or t_high < 0
-  let t_recentre_ns = -1
+let out_peak = -1e9
+meas tran out_peak max v(out) from=$&t_en to=$&tring
+if t_en > ten and t_en < tring and out_peak > -1
+  let edges = 0
+  let t_edge = t_en
+  while edges < 100
+    let t_next = -1
+    meas tran t_next when v(out)=$&vhalf rise=1 td=$&t_edge
+    if t_next <= t_edge or t_next >= tring
+      break
+    end
+    let edges = edges + 1
+    let t_edge = t_next
+  end
+  if edges = 0 and out_peak > vhalf
+    let edges = 1
+  end
+  let early_edges = edges
+end
+
+* Time the re-centring from en rising until gate1 sits within 2% of vdd of stage1
+let offset = v(xbuf.gate1) - v(xbuf.stage1)
+let v_settled = 0.02*vdd
+let t_settled = -1
+meas tran t_settled when offset=$&v_settled fall=last from=$&t_en to=$&tring
+let t_recentre_ns = (t_settled - t_en)*1e9
+if t_en < 0 or t_settled < t_en or t_settled > tring
+  let t_recentre_ns = 999
 end
 
 echo "swing_pct = $&swing_pct"
 echo "duty_pct = $&duty_pct"
 echo "idd_ua = $&idd_ua"
 echo "idd_off_ua = $&idd_off_ua"
+echo "early_edges = $&early_edges"
 echo "t_recentre_ns = $&t_recentre_ns"
 .endc
 .end
