@@ -18,7 +18,7 @@ set bias_groups {
         {MN1    n     {nb nb vss vss} {w=40u l=4u ng=2} {weak inversion unit, 4u cuts DIBL}}
         {MC2    n     {np vnc n2m vss} {w=40u l=1u ng=1} {cascode cuts supply sensitivity}}
         {MN2    n     {n2m nb ns vss} {w=160u l=4u ng=8} {four units, K = 4}}
-        {RS     rsil  {ns vss} {w=0.5u l=25.775u series=15} {sets 10 uA at typical, 405 um drawn as 15 segments}}
+        {RS     rsil  {ns vss} {w=0.5u l=25.78u series=15} {sets 10 uA at typical, 405 um drawn as 15 segments}}
     }
     {NMOS cascode bias} {
         {MPB    p     {pbx np vdd vdd} {w=2.5u l=1u ng=1} {half finger, 5 uA}}
@@ -53,13 +53,13 @@ set bias_groups {
         {MON    n     {onm nb vss vss} {w=40u l=4u ng=2} {one unit, 10 uA}}
     }
     {Filter and bypass} {
-        {RF     rhigh {pdiode pgate} {w=0.5u l=25.895u series=26} {2 MOhm, corner under 10 kHz, 26 segments}}
+        {RF     rhigh {pdiode pgate} {w=0.5u l=25.9u series=26} {2 MOhm, corner under 10 kHz, 26 segments}}
         {CF     cmim  {pgate vdd} {w=29u l=29u m=16} {20 pF to vdd, 4 by 4 units}}
         {BPN    n     {pdiode byp pgate vss} {w=10u l=0.13u ng=1} {low Ron at 1.08 V cold}}
         {BPP    p     {pdiode bypb pgate vdd} {w=20u l=0.13u ng=1} {low Ron at 1.08 V cold}}
     }
     {pcas filter} {
-        {RC     rhigh {pcasi pcas} {w=0.5u l=25.895u series=26} {2 MOhm, keeps multiplier noise off, 26 segments}}
+        {RC     rhigh {pcasi pcas} {w=0.5u l=25.9u series=26} {2 MOhm, keeps multiplier noise off, 26 segments}}
         {CC     cmim  {pcas vdd} {w=26.15u l=26.15u m=2} {2 pF, corner near 40 kHz, two units}}
         {BCN    n     {pcasi byp pcas vss} {w=2u l=0.13u ng=1} {bypass while the timer runs}}
         {BCP    p     {pcasi bypb pcas vdd} {w=4u l=0.13u ng=1} {bypass while the timer runs}}
