@@ -16,7 +16,7 @@ set bias_groups {
         {MP2    p     {p2m np vdd vdd} {w=5u l=1u ng=1} {ring finger copy at 10 uA}}
         {MQ2    p     {np pcasi p2m vdd} {w=20u l=2u ng=1} {matches MQ1}}
         {MN1    n     {nb nb vss vss} {w=40u l=4u ng=2} {weak inversion unit, 4u cuts DIBL}}
-        {MC2    n     {np vnc n2m vss} {w=40u l=1u ng=1} {cascode cuts supply sensitivity}}
+        {MC2    n     {np vnc n2m vss} {w=40u l=1u ng=2} {cascode cuts supply sensitivity, 20u fingers as MNB}}
         {MN2    n     {n2m nb ns vss} {w=160u l=4u ng=8} {four units, K = 4}}
         {RS     rsil  {ns vss} {w=0.5u l=25.78u series=15} {sets 10 uA at typical, 405 um drawn as 15 segments}}
     }
@@ -49,7 +49,7 @@ set bias_groups {
     {Output branch} {
         {MOS    p     {pom pdiode vdd vdd} {w=5u l=1u ng=1} {one ring source finger}}
         {MOC    p     {pdiode pcasi pom vdd} {w=5u l=0.3u ng=1} {one ring cascode finger}}
-        {MOK    n     {pdiode vnc onm vss} {w=40u l=1u ng=1} {holds MON Vds at MN1}}
+        {MOK    n     {pdiode vnc onm vss} {w=40u l=1u ng=2} {holds MON Vds at MN1, 20u fingers as MNB}}
         {MON    n     {onm nb vss vss} {w=40u l=4u ng=2} {one unit, 10 uA}}
     }
     {Filter and bypass} {
