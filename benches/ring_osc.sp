@@ -55,18 +55,12 @@ meas tran tap_min min v(tap) from=15n to=45n
 let level = (tap_max + tap_min)/2
 
 * Time six periods at mid swing, after 15 ns
-let t_first = 0
-let t_last = 0
+* A ring that does not run leaves t_first or t_last unset, which voids the run
 meas tran t_first when v(tap)=$&level rise=1 td=15n
 meas tran t_last when v(tap)=$&level rise=7 td=15n
-if t_last > t_first
-  let freq_mhz = 6/(t_last - t_first)/1e6
-  meas tran ring_current avg i(vring) from=$&t_first to=$&t_last
-  let idd_ring_ua = ring_current*1e6
-else
-  let freq_mhz = 0
-  let idd_ring_ua = 0
-end
+let freq_mhz = 6/(t_last - t_first)/1e6
+meas tran ring_current avg i(vring) from=$&t_first to=$&t_last
+let idd_ring_ua = ring_current*1e6
 let swing_v = tap_max - tap_min
 
 echo "freq_mhz = $&freq_mhz"
