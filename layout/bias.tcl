@@ -640,7 +640,7 @@ foreach item $risers {
 foreach net {pgate pcas vddq shield_a shield_b shield_c} {
     lappend span($net) $x_spine $x_edge
 }
-lappend span(en) 0.0
+lappend span(en) $x_spine $x_edge
 foreach net $tracks {
     if {![info exists span($net)]} {
         error "bias: net $net has no terminal"
@@ -712,7 +712,7 @@ foreach item $to_ring {
 puts "bias: labelling ports"
 label_port vdd metal3 [expr {$x_edge - 0.3}] $y_pin
 label_port vss metal1 [expr {$ring_x0 + 0.3}] [expr {($ring_y0 + $ring_y1) / 2.0}]
-label_port en metal3 0.2 $track_y(en)
+label_port en metal3 [expr {$x_edge - 0.3}] $track_y(en)
 label_port pgate metal3 [expr {$x_edge - 0.3}] $track_y(pgate)
 label_port pcas metal3 [expr {$x_edge - 0.3}] $track_y(pcas)
 

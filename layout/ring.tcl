@@ -546,7 +546,11 @@ foreach {net input} {bk0 band0 bk1 band1 bk2 band2 enb en} {
     gate_bar $p $gate_x $gate_x
     vbar metal1 $gate_x [dict get $n gy] [dict get $p gy] 0.26
     set logic_gate_mid [expr {([dict get $n gy] + [dict get $p gy]) / 2.0}]
-    set label_at($input) [list metal1 $gate_x $logic_gate_mid]
+    # Take the input left between the devices, where a via stack clears the drains
+    set x_escape [expr {$x0 - 0.5}]
+    hbar metal1 $x_escape $gate_x $logic_gate_mid 0.2
+    vias $x_escape $logic_gate_mid 1 4
+    set escape($input) $x_escape
     set drain_x [lindex [dict get $n columns] 1]
     set n_mid [expr {([dict get $n y0] + [dict get $n y1]) / 2.0}]
     set p_mid [expr {([dict get $p y0] + [dict get $p y1]) / 2.0}]
@@ -698,6 +702,17 @@ rect psc [expr {$ring_x1 - 0.38}] [expr {$ring_y0 + 0.07}] [expr {$ring_x1 - 0.2
 rect metal1 [expr {$ring_x0 + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x0 + $ring_w - 0.02}] [expr {$ring_y1 - 0.05}]
 rect metal1 [expr {$ring_x1 - $ring_w + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x1 - 0.02}] [expr {$ring_y1 - 0.05}]
 
+# Drop the logic inputs and vct to the bottom edge on metal4
+set y_edge [expr {$ring_y0 + 0.1}]
+foreach input {en band0 band1 band2} {
+    vbar metal4 $escape($input) $ring_y0 [expr {$logic_gate_mid + 0.2}] 0.3
+    set label_at($input) [list metal4 $escape($input) $y_edge]
+}
+set x_vct [expr {$row_right - 0.5}]
+vias $x_vct [lindex $strap_y(vct) 0] 3 4
+vbar metal4 $x_vct $ring_y0 [expr {[lindex $strap_y(vct) 0] + 0.2}] 0.3
+set label_at(vct) [list metal4 $x_vct $y_edge]
+
 # Join the vss rails to the ring
 foreach rail {r0 r1 r2 r3} {
     rect metal1 [expr {$row_right + 0.2}] [expr {$rail_y($rail) + 0.05}] [expr {$ring_x1 - 0.1}] [expr {$rail_y($rail) + $rail_h - 0.05}]
@@ -709,7 +724,7 @@ puts "ring: labelling ports"
 label_port vdd metal3 $x_vdd [expr {([lindex $feed_mids 0] + [lindex $feed_mids end]) / 2.0}]
 label_port vss metal1 [expr {$ring_x0 + 0.3}] [expr {($ring_y0 + $ring_y1) / 2.0}]
 label_port en {*}$label_at(en)
-label_port vct metal3 [expr {$row_right - 0.5}] [lindex $strap_y(vct) 0]
+label_port vct {*}$label_at(vct)
 label_port band0 {*}$label_at(band0)
 label_port band1 {*}$label_at(band1)
 label_port band2 {*}$label_at(band2)
