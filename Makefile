@@ -98,16 +98,16 @@ define draw
 	@test -s $@ || { echo "layout: magic wrote no $@"; tail -n 20 build/layout/$(basename $(notdir $<)).log; exit 1; }
 endef
 
-build/layout/cartune_ring.gds: layout/ring.tcl layout/rhigh_marks.py xschem/ring_sizes.tcl
+build/layout/cartune_ring.gds: layout/ring.tcl layout/draw.tcl layout/rhigh_marks.py xschem/ring_sizes.tcl
 	$(draw)
 
-build/layout/cartune_bias.gds: layout/bias.tcl layout/rhigh_marks.py $(wildcard xschem/bias_sizes.tcl)
+build/layout/cartune_bias.gds: layout/bias.tcl layout/draw.tcl layout/rhigh_marks.py $(wildcard xschem/bias_sizes.tcl)
 	$(draw)
 
-build/layout/cartune_buf.gds: layout/buf.tcl layout/rhigh_marks.py
+build/layout/cartune_buf.gds: layout/buf.tcl layout/draw.tcl layout/rhigh_marks.py
 	$(draw)
 
-$(TOP_GDS): layout/cartune.tcl $(LEAF_GDS)
+$(TOP_GDS): layout/cartune.tcl layout/draw.tcl $(LEAF_GDS)
 	$(draw)
 
 # Abstract of the macro, with every metal obstructed but the pins

@@ -23,31 +23,9 @@ foreach {title devices} $bias_groups {
     }
 }
 
-# Draw rectangles in microns
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc hbar {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vbar {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# Load the shared drawing procs
+source [file join $layout_dir draw.tcl]
+set layout_cell cartune_bias
 
 # Place one via cut with its landings
 # Landings are narrow and tall, so neighbouring columns 0.51 um apart stay
@@ -85,82 +63,11 @@ proc track_via {level x y} {
     pad via$level $x $y 0.1
 }
 
-proc vias {x y from to} {
+# Stack slim vias for the channel columns
+proc slim_vias {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         via_cut $level $x $y
     }
-}
-
-# Draw a substrate or well tie strip with a metal1 rail on top
-proc tie {kind x1 x2 y1 y2} {
-    if {$kind eq "p"} {
-        set diff psd
-        set cont psc
-    } else {
-        set diff nsd
-        set cont nsc
-    }
-    rect $diff $x1 $y1 $x2 $y2
-    set ymid [expr {($y1 + $y2) / 2.0}]
-    rect $cont [expr {$x1 + 0.07}] [expr {$ymid - 0.08}] [expr {$x2 - 0.07}] [expr {$ymid + 0.08}]
-    rect metal1 [expr {$x1 + 0.02}] $y1 [expr {$x2 - 0.02}] $y2
-}
-
-proc label_port {name layer x y} {
-    global port_index
-    incr port_index
-    box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $port_index
-}
-
-# Place a kit MOS by its diffusion corner
-proc mos {kind x0 y0 finger_w l nf gate} {
-    global mos_cache
-    set finger_w [snap $finger_w]
-    set key "$kind $finger_w $l $nf $gate"
-    if {![info exists mos_cache($key)]} {
-        set topc [expr {$gate eq "top"}]
-        set botc [expr {$gate eq "bottom"}]
-        set params [dict create w $finger_w l $l nf $nf m 1 guard 0 \
-            viasrc 0 viadrn 0 viagate 0 doports 1 topc $topc botc $botc \
-            full_metal 1 gate_ring 0 conn_gates 0 diffcov 100]
-        set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] $params]
-        catch {set params [sg13g2::sg13_lv_${kind}_check $params]}
-        set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$params]
-        load $cell
-        set suffix [expr {$nf > 1 ? "0" : ""}]
-        findlabel D$suffix
-        set diff_y [lindex [box values] 1]
-        findlabel G$suffix
-        set gate_y [lindex [box values] 1]
-        load cartune_bias
-        set mos_cache($key) [list $cell $diff_y $gate_y]
-    }
-    lassign $mos_cache($key) cell diff_y gate_y
-    set pitch [expr {$l + 0.38}]
-    set width [mos_width $l $nf]
-    set origin_x [expr {$x0 + $width / 2.0}]
-    set origin_y [expr {$y0 + $finger_w / 2.0 - $diff_y}]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $origin_x] [snap $origin_y]
-    set columns {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend columns [expr {$origin_x + ($i - $nf / 2.0) * $pitch}]
-    }
-    set gates {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend gates [expr {$origin_x + ($i + 0.5 - $nf / 2.0) * $pitch}]
-    }
-    set contact_half [expr {max($finger_w - 0.14, 0.16) / 2.0}]
-    set ymid [expr {$y0 + $finger_w / 2.0}]
-    return [dict create columns $columns gates $gates x0 $x0 x1 [expr {$x0 + $width}] \
-        y0 $y0 y1 [expr {$y0 + $finger_w}] gy [expr {$origin_y + $gate_y}] \
-        c0 [expr {$ymid - $contact_half}] c1 [expr {$ymid + $contact_half}]]
-}
-
-proc mos_width {l nf} {
-    return [expr {$nf * ($l + 0.38) + 0.30}]
 }
 
 # Build placement units from the table
@@ -616,7 +523,7 @@ foreach {name columns rows} $arrays {
                 via_cut 4 $x_bottom $y_tab
                 set y_tie [expr {$y_rail_p + $rail_h / 2.0}]
                 vbar metal4 $x_bottom $y_tie $y_tab 0.3
-                vias $x_bottom $y_tie 1 4
+                slim_vias $x_bottom $y_tie 1 4
             }
         }
         vss {
@@ -655,7 +562,7 @@ foreach item $terminals {
         vbar metal2 $x $y [expr {$ty + 0.15}] 0.2
         track_via 2 $x $ty
     } else {
-        vias $x $y 2 4
+        slim_vias $x $y 2 4
         vbar metal4 $x [expr {$ty - 0.15}] $y 0.2
         track_via 3 $x $ty
     }
@@ -705,7 +612,7 @@ foreach item $to_ring {
     set x [expr {$x0 + 1.5}]
     set y_ring [expr {$ring_y1 - $ring_w / 2.0}]
     rect metal5 [expr {$x - 0.31}] [expr {$y1 - 0.3}] [expr {$x + 0.31}] [expr {$y_ring + 0.31}]
-    vias $x $y_ring 1 5
+    slim_vias $x $y_ring 1 5
 }
 
 # Label the ports in SPICE order

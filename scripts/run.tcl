@@ -48,9 +48,9 @@ set header [file join $folder header.spice]
 ::cartune::write_file $header [::cartune::header $process $temp $vdd $passive]
 # Take each extracted leaf once make pex has written it
 set sources {
-    cartune_ring {layout/ring.tcl xschem/ring_sizes.tcl xschem/cartune_ring.sch xschem/cartune_stage.sch}
-    cartune_bias {layout/bias.tcl xschem/bias_sizes.tcl xschem/cartune_bias.sch}
-    cartune_buf {layout/buf.tcl xschem/cartune_buf.sch}
+    cartune_ring {layout/ring.tcl layout/draw.tcl xschem/ring_sizes.tcl xschem/cartune_ring.sch xschem/cartune_stage.sch}
+    cartune_bias {layout/bias.tcl layout/draw.tcl xschem/bias_sizes.tcl xschem/cartune_bias.sch}
+    cartune_buf {layout/buf.tcl layout/draw.tcl xschem/cartune_buf.sch}
 }
 set cells {}
 dict for {cell inputs} $sources {
