@@ -1,6 +1,6 @@
-# Picture of the drawn ring core
+# Layout picture for the documents
 #
-# Usage: $PYTHON_EXE layout/render.py build/layout/cartune_ring.gds doc/cartune_ring.png
+# Usage: $PYTHON_EXE layout/render.py build/layout/cartune.gds doc/cartune.png
 import os
 import sys
 
@@ -24,8 +24,10 @@ def main(arguments):
     view.max_hier()
     view.zoom_fit()
 
-    # write a small picture for the documents
-    view.save_image(picture, 1000, 440)
+    # write a small picture for the documents, 1000 pixels wide
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = max(200, round(1000 * box.height() / box.width()) + 40)
+    view.save_image(picture, 1000, height)
     print(f"render: wrote {picture}")
 
 
