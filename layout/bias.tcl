@@ -340,19 +340,26 @@ proc place_resistor {name x0 y0 rail rail_y} {
 puts "bias: placing the NMOS row"
 set x 2.0
 set n_gates {}
+set n_tie_x {}
+set previous none
 set rail_top_n [expr {$y_rail_n + $rail_h}]
 foreach unit $n_units {
     if {[lindex $unit 0] eq "resistor"} {
         set x [expr {[place_resistor [lindex $unit 1] [expr {$x + 0.7}] $y_n vss $rail_top_n] + 0.7 + $gap}]
+        set previous resistor
         continue
     }
     set x0 [expr {$x + $margin}]
+    if {$x > 2.0 && $previous eq "mos"} {
+        lappend n_tie_x [expr {$x - $gap / 2.0}]
+    }
     lassign [wire_unit $unit $x0 n $y_n vss $rail_top_n] device x_gate gy
     lappend n_gates $gy
     if {[lindex $unit 6] eq "vss"} {
         lappend n_dummy_gates [list $x_gate $gy]
     }
     set x [expr {[dict get $device x1] + $margin + $gap}]
+    set previous mos
 }
 set n_right $x
 
@@ -365,6 +372,15 @@ set y_strap_n [expr {$gate_top_n + 0.6}]
 foreach pair $n_dummy_gates {
     lassign $pair xg gy
     vbar metal1 $xg $gy [expr {$y_strap_n + 0.1}] 0.26
+}
+
+# Tie the substrate between neighbouring NMOS units
+# A unit shorter than the row's tallest sits far below the top strap, so a
+# tie column in each gap keeps every N+ area within reach of a tie.
+foreach xt $n_tie_x {
+    rect psd [expr {$xt - 0.3}] $y_rail_n [expr {$xt + 0.3}] [expr {$y_strap_n + $rail_h}]
+    rect psc [expr {$xt - 0.08}] [expr {$y_rail_n + 0.07}] [expr {$xt + 0.08}] [expr {$y_strap_n + $rail_h - 0.07}]
+    rect metal1 [expr {$xt - 0.13}] $y_rail_n [expr {$xt + 0.13}] [expr {$y_strap_n + $rail_h}]
 }
 
 # Assign one channel track per net

@@ -171,10 +171,10 @@ set shield_x1 [expr {$bias_dx + 309.5}]
 set shield_y0 [expr {$bias_dy + 97.0}]
 set shield_y1 [expr {$bias_dy + 227.0}]
 # TopMetal2 wider than 30 um needs slits, so the plate is a comb of 25 um
-# fingers on a 3 um spine, 5 um apart as wide TopMetal2 requires.
+# fingers on a 3 um spine, 5.5 um apart where wide TopMetal2 needs 5 um.
 set spine_h 3.0
 set finger_w 25.0
-set finger_space 5.0
+set finger_space 5.5
 set count [expr {int(($shield_x1 - $shield_x0 + $finger_space) / ($finger_w + $finger_space))}]
 set finger_w [expr {($shield_x1 - $shield_x0 + $finger_space) / $count - $finger_space}]
 rect metal7 $shield_x0 $shield_y0 [expr {$x_shield + 1.0}] [expr {$shield_y0 + $spine_h}]
