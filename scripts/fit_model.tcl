@@ -152,7 +152,7 @@ proc params_text {run fit worst figures points} {
     lappend lines [format "localparam real KNEE = %.2f;" [dict get $fit KNEE]]
     lappend lines ""
 
-    lappend lines "// Phase-noise estimate and start-up time at tt (dBc/Hz, Hz, Hz, s)"
+    lappend lines "// Phase-noise estimate, and first rising edge of clk_out after en rises, at tt (dBc/Hz, Hz, Hz, s)"
     lappend lines "localparam real L_DBC = [literal [dict get $figures pn]];"
     lappend lines "localparam real L_OFFSET = 1.0e6;"
     lappend lines "localparam real F0 = [literal [dict get $figures f0]];"
@@ -184,9 +184,15 @@ proc main {arguments} {
     dict set figures pn [read_figure $noiseLog pn_1mhz_dbc]
     dict set figures f0 [expr {1e6 * [read_figure $noiseLog f0_mhz]}]
     set startLog [file join $run startup tt post.log]
-    dict set figures start [expr {1e-6 * [read_figure $startLog t_full_swing_us]}]
+    set firstRise [read_figure $startLog t_first_rise_us]
+    dict set figures start [expr {1e-6 * $firstRise}]
     if {[dict get $figures pn] >= 0 || [dict get $figures f0] <= 0 || [dict get $figures start] <= 0} {
-        error "$noiseLog or $startLog: phase noise must be negative, f0 and start-up time positive"
+        error "$noiseLog or $startLog: phase noise must be negative, f0 and first rise positive"
+    }
+
+    # refuse the figure that the startup bench prints when it finds no first pulse
+    if {$firstRise >= 999} {
+        error "$startLog: t_first_rise_us = $firstRise is the bench's failing figure"
     }
 
     # fit and report the largest residual
@@ -201,8 +207,9 @@ proc main {arguments} {
     set pn [dict get $figures pn]
     set f0 [dict get $figures f0]
     set sigma [expr {sqrt(pow(10.0, $pn / 10.0) * 1e12 / pow($f0, 3))}]
-    puts [format "fit_model: L %.3f dBc/Hz at 1 MHz of %.4f MHz, sigma_T %.4f ps, start-up %.4f us" \
-        $pn [expr {$f0 / 1e6}] [expr {$sigma * 1e12}] [expr {[dict get $figures start] * 1e6}]]
+    puts [format "fit_model: L %.3f dBc/Hz at 1 MHz of %.4f MHz, sigma_T %.4f ps" \
+        $pn [expr {$f0 / 1e6}] [expr {$sigma * 1e12}]]
+    puts [format "fit_model: first rise of clk_out %.4f us after enable" [expr {[dict get $figures start] * 1e6}]]
 
     # write through a scratch file so that a failure leaves no output
     set scratch $output.new
