@@ -154,13 +154,15 @@ set route_pgate [expr {$x_ring_pgate - $x_pin}]
 set route_pcas [expr {$x_ring_pcas - $x_pin + abs($y_pcas - $y_ring_pcas)}]
 puts [format "cartune: pgate route %.2f um, pcas route %.2f um" $route_pgate $route_pcas]
 
-# Join the bias's quiet vdd to the ring source's own vdd tie on metal4
-# The line carries only the bias's own supply current.
+# Join the bias's vdd pin to the ring source's own vdd tie on metal4
+# The pin is the bias's star point, so this line carries the bias's supply
+# current. A row of Via3 along the pin's track, a 2 um line and a Via3 array
+# on the bus keep its drop far below the diode's budget.
 lassign $bias(vdd) x_pin y_quiet
 hbar metal3 [expr {$x_pin - 0.15}] [expr {$x_quiet + 0.2}] $y_quiet 0.3
-vias $x_quiet $y_quiet 3 4
-hbar metal4 [expr {$x_quiet - 0.2}] [expr {$x_bus + 0.2}] $y_quiet 0.6
-vias $x_bus $y_quiet 3 4
+hbar via3 [expr {$x_pin - 0.1}] $x_quiet $y_quiet 0.2
+hbar metal4 [expr {$x_pin - 0.15}] [expr {$x_bus + 1.0}] $y_quiet 2.0
+rect via3 [expr {$x_bus - 0.9}] [expr {$y_quiet - 0.9}] [expr {$x_bus + 0.9}] [expr {$y_quiet + 0.9}]
 
 # Shield the bias capacitor arrays with TopMetal2 on the quiet vdd
 # The plate also obstructs TopMetal2 in the abstract, so no chip stripe
