@@ -152,7 +152,7 @@ proc params_text {run fit worst figures points} {
     lappend lines [format "localparam real KNEE = %.2f;" [dict get $fit KNEE]]
     lappend lines ""
 
-    lappend lines "// Phase-noise estimate, and first rising edge of clk_out after en rises, at tt (dBc/Hz, Hz, Hz, s)"
+    lappend lines "// Phase-noise estimate (dBc/Hz, Hz, Hz) and first rise of clk_out after en rises (s), at tt"
     lappend lines "localparam real L_DBC = [literal [dict get $figures pn]];"
     lappend lines "localparam real L_OFFSET = 1.0e6;"
     lappend lines "localparam real F0 = [literal [dict get $figures f0]];"

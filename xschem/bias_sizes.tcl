@@ -65,10 +65,10 @@ set bias_groups {
         {BCP    p     {pcasi bypb pcas vdd} {w=4u l=0.13u ng=1} {bypass while the timer runs}}
     }
     {pgate driver} {
-        {MDS    p     {dm pdiode vdd vdd} {w=50u l=1u ng=2} {ten MOS fingers of W in two fingers}}
-        {MDC    p     {drv pcasd dm vdd} {w=50u l=0.3u ng=2} {ten MOC fingers of W in two fingers}}
-        {MDK    n     {drv vncd dnm vss} {w=400u l=1u ng=10} {ten times MOK, few wide fingers}}
-        {MDN    n     {dnm nbd vss vss} {w=200u l=2u ng=5} {ten units, 100 uA, few wide fingers}}
+        {MDS    p     {dm pdiode vdd vdd} {w=50u l=1u ng=10} {ten MOS fingers, each as wide as MOS}}
+        {MDC    p     {drv pcasd dm vdd} {w=50u l=0.3u ng=10} {ten MOC fingers, each as wide as MOC}}
+        {MDK    n     {drv vncd dnm vss} {w=400u l=1u ng=10} {ten MGC fingers, each as wide as MGC}}
+        {MDN    n     {dnm nbd vss vss} {w=200u l=2u ng=10} {ten MGD fingers, 100 uA}}
         {DTN    n     {drv drvon pdiode vss} {w=10u l=0.13u ng=1} {carries the 100 uA slew}}
         {DTP    p     {drv drvonb pdiode vdd} {w=20u l=0.13u ng=1} {carries the 100 uA slew}}
     }
