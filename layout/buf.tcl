@@ -140,12 +140,13 @@ vias [column_x $m2p 0] $small_via_y 1 2
 hbar metal2 [expr {[riser_x $m2n] - 0.15}] [expr {[column_x $m2p_en 0] + 0.15}] $small_via_y 0.3
 
 # Place the feedback resistor left of the devices
-# Eight 12.5 um segments in series make the schematic's 100 um, and both ends
-# come out at the top.
+# Two 12.5 um segments in series make the schematic's 25 um, and both ends come out
+# at the top.
 puts "buf: placing feedback resistor"
-set segments 8
+set segments 2
+set res_length 25.0
 set res_params [dict merge [sg13g2::rhigh_defaults] [dict create \
-    w 0.5 l [expr {100.0 / $segments}] nx $segments guard 0 bar 0 vias 0 doports 1]]
+    w 0.5 l [expr {$res_length / $segments}] nx $segments guard 0 bar 0 vias 0 doports 1]]
 catch {set res_params [sg13g2::rhigh_check $res_params]}
 set res_cell [magic::gencell_makecell sg13g2::rhigh {*}$res_params]
 load $res_cell

@@ -42,14 +42,14 @@ C {lab_pin.sym} -280 -350 2 0 {name=l6 lab=vdd}
 
 C {sg13g2_pr/rhigh.sym} -50 -350 0 0 {name=Rfeedback
 w=0.5e-6
-l=100e-6
+l=25e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {324 kOhm, corner 11 MHz, re-centres in 20 ns} -140 -300 0 0 0.2 0.2 {}
+T {81 kOhm, corner 44 MHz, re-centres without overshoot} -140 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -50 -380 0 0 {name=l7 lab=stage1}
 C {lab_pin.sym} -50 -320 0 0 {name=l8 lab=gate1}
 
