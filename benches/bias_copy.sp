@@ -10,7 +10,7 @@ Xen en en_in vdd vss sg13g2_buf_1
 
 * the bias alone, its supply current sensed
 Vbias vdd vdd_bias 0
-Xbias vdd_bias vss en pgate pcas cartune_bias
+Xbias vdd_bias vss en pgate pcas ready cartune_bias
 
 * copy of the ring's source and cascode, drain held near the ring's rail
 Vring vdd vdd_ring 0

@@ -12,7 +12,7 @@ Xen en vdd vdd vss sg13g2_buf_1
 
 * sense the bias supply current
 Vbias vdd vdd_bias 0
-Xbias vdd_bias vss en pgate pcas cartune_bias
+Xbias vdd_bias vss en pgate pcas ready cartune_bias
 
 * copy the ring current source and hold its drain near 0.75 V
 Vring vdd vdd_ring 0

@@ -112,7 +112,7 @@ set port_index 0
 # edge, which faces the ring's source. The diode's source runs on its own
 # quiet vdd net (vddq) that meets the rest of vdd only at the vdd pin.
 set n_units {}
-foreach name {MINV0N MEN MEV MSE MTR2 J1N J2N MTR I1N I2N I3N I3M I4N I5N MGR GNN GCN MSD MSI MSJ} {
+foreach name {MINV0N MEN MEV MSE MTR2 J1N J2N MTR I1N I2N I3N I3M I4N I5N RLN RLM MGR GNN GCN MSD MSI MSJ} {
     lappend n_units [unit_of $name]
 }
 set mn1 [finger_units MN1]
@@ -142,7 +142,7 @@ lappend n_units {resistor RC}
 lappend n_units [unit_of BCN]
 
 set p_units {}
-foreach name {MINV0P MEP MEC MED MSU GNP GNU GCP GCU MTL2 J1P J2P MTL I1P I2P I3P I3Q I4P I5P} {
+foreach name {MINV0P MEP MEC MED MSU GNP GNU GCP GCU MTL2 J1P J2P MTL I1P I2P I3P I3Q I4P I5P RLP RLQ} {
     lappend p_units [unit_of $name]
 }
 # The mirror pair shares its vdd column, so MP1 and MP2 are one two-finger unit
@@ -564,6 +564,7 @@ foreach net {pgate pcas vddq shield_a shield_b shield_c} {
     lappend span($net) $x_spine $x_edge
 }
 lappend span(en) $x_spine $x_edge
+lappend span(ready) $x_spine $x_edge
 foreach net $tracks {
     if {![info exists span($net)]} {
         error "bias: net $net has no terminal"
@@ -638,6 +639,7 @@ label_port vss metal1 [expr {$ring_x0 + 0.3}] [expr {($ring_y0 + $ring_y1) / 2.0
 label_port en metal3 [expr {$x_edge - 0.3}] $track_y(en)
 label_port pgate metal3 [expr {$x_edge - 0.3}] $track_y(pgate)
 label_port pcas metal3 [expr {$x_edge - 0.3}] $track_y(pcas)
+label_port ready metal3 [expr {$x_edge - 0.3}] $track_y(ready)
 
 # Write the layout
 puts "bias: writing GDS"

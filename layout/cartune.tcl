@@ -42,7 +42,7 @@ foreach leaf {cartune_ring cartune_bias cartune_buf} {
 foreach name {vdd vss en band0 band1 band2 vct pgate pcas tap} {
     set ring($name) [port_at cartune_ring $name]
 }
-foreach name {vdd vss en pgate pcas} {
+foreach name {vdd vss en pgate pcas ready} {
     set bias($name) [port_at cartune_bias $name]
 }
 foreach name {vdd vss en in out} {
@@ -223,25 +223,35 @@ foreach x [list [expr {$x_vss0 + 0.5}] [expr {($x_vss0 + $x_vss1) / 2.0}] [expr 
     vias $x $y_vss_vias 1 3
 }
 
-# Bring en from the bottom edge to the ring, the bias and the buffer
-# The ring's own drop is the pin. A metal2 crossing under the supply columns
-# reaches the gap, where en rises on metal5 past pgate and pcas to the buffer.
-puts "cartune: routing en, band and vct"
+# Bring en from the bottom edge to the bias and the buffer
+# en rises in the gap on metal4 to the bias and on metal5 past pgate and pcas
+# to the buffer.
+puts "cartune: routing en, ready, band and vct"
 lassign $bias(en) x_pin y_bias_en
 lassign $buf(en) x_buf_en y_buf_en
-lassign $ring(en) x_ring_en
 hbar metal3 [expr {$x_pin - 0.15}] [expr {$x_enable + 0.2}] $y_bias_en 0.3
 vias $x_enable $y_bias_en 3 5
-vbar metal4 $x_enable $y_cross [expr {$y_bias_en + 0.2}] 0.3
-vias $x_enable $y_cross 2 4
-hbar metal2 [expr {$x_enable - 0.2}] [expr {$x_ring_en + 0.2}] $y_cross 0.3
-vias $x_ring_en $y_cross 2 4
+vbar metal4 $x_enable $macro_y0 [expr {$y_bias_en + 0.2}] 0.4
 vbar metal5 $x_enable $y_bias_en $y_buf_en 0.6
 vias $x_enable $y_buf_en 3 5
 hbar metal3 [expr {$x_enable - 0.2}] [expr {$x_buf_en + 0.2}] $y_buf_en 0.3
 
-# Run the band, en and vct drops down to the bottom edge
-foreach name {band0 band1 band2 en vct} {
+# Release the ring from the bias's ready
+# ready drops in the gap and crosses under the supply columns on metal2 to
+# the ring's own enable input.
+lassign $bias(ready) x_pin y_ready
+lassign $ring(en) x_ring_en
+set x_ready $x_quiet
+hbar metal3 [expr {$x_pin - 0.15}] [expr {$x_ready + 0.2}] $y_ready 0.3
+vias $x_ready $y_ready 3 4
+vbar metal4 $x_ready $y_cross [expr {$y_ready + 0.2}] 0.3
+vias $x_ready $y_cross 2 4
+hbar metal2 [expr {$x_ready - 0.2}] [expr {$x_ring_en + 0.2}] $y_cross 0.3
+vias $x_ring_en $y_cross 2 4
+vbar metal4 $x_ring_en [expr {$y_cross - 0.2}] [expr {$ring_y0 + 0.3}] 0.4
+
+# Run the band and vct drops down to the bottom edge
+foreach name {band0 band1 band2 vct} {
     lassign $ring($name) x
     vbar metal4 $x $macro_y0 [expr {$ring_y0 + 0.3}] 0.4
 }
@@ -259,7 +269,8 @@ set pin_h 1.0
 set pin_y1 [expr {$macro_y0 + $pin_h}]
 pin vdd metal3 $x_vdd0 $macro_y0 $x_vdd1 $pin_y1 power
 pin vss metal3 $x_vss0 $macro_y0 $x_vss1 $pin_y1 ground
-foreach name {en band0 band1 band2 vct} {
+pin en metal4 [expr {$x_enable - 0.2}] $macro_y0 [expr {$x_enable + 0.2}] $pin_y1
+foreach name {band0 band1 band2 vct} {
     lassign $ring($name) x
     pin $name metal4 [expr {$x - 0.2}] $macro_y0 [expr {$x + 0.2}] $pin_y1
 }

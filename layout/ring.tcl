@@ -419,15 +419,21 @@ foreach {net input} {bk0 band0 bk1 band1 bk2 band2 enb en} {
 set x0 [expr {$block_x0 + $column * $logic_pitch}]
 set pd [mos nmos $x0 $logic_n_y [expr {[dict get $dev(pulldown) w] / [dict get $dev(pulldown) ng]}] \
     [dict get $dev(pulldown) l] [dict get $dev(pulldown) ng] top]
-column_to $pd 0 [expr {$rail_y(r0) + $rail_h}]
+# The drains take the even columns, so both end columns are vrail and the
+# metal1 run to the vrail column leaves from the right end.
+foreach i [columns_of $pd 1] {column_to $pd $i [expr {$rail_y(r0) + $rail_h}]}
 set pd_gate [lindex [dict get $pd gates] 0]
 gate_bar $pd $pd_gate $pd_gate
 vbar metal1 $pd_gate [dict get $pd gy] $logic_gate_mid 0.26
 vias $pd_gate $logic_gate_mid 1 2
 hbar metal2 $enb_x $pd_gate $logic_gate_mid 0.3
-set pd_drain [lindex [dict get $pd columns] 1]
+set pd_drains [columns_of $pd 0]
 set pd_mid [expr {([dict get $pd y0] + [dict get $pd y1]) / 2.0}]
-hbar metal1 $pd_drain [expr {$x_vrail + 0.13}] $pd_mid 0.4
+if {[llength $pd_drains] > 1} {
+    foreach i $pd_drains {vias [lindex [dict get $pd columns] $i] $pd_mid 1 2}
+    hbar metal2 [expr {[lindex [dict get $pd columns] 0] - 0.2}] [expr {[lindex [dict get $pd columns] end] + 0.2}] $pd_mid 0.4
+}
+hbar metal1 [lindex [dict get $pd columns] end] [expr {$x_vrail + 0.13}] $pd_mid 0.4
 vias $x_vrail $pd_mid 1 2
 
 # Place the cascode rows above the drivers

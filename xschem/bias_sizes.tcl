@@ -115,7 +115,13 @@ set bias_groups {
         {I5N    n     {drvon2 drvonb vss vss} {w=0.5u l=0.13u ng=1} {minimum inverter, late pull-ups}}
         {I5P    p     {drvon2 drvonb vdd vdd} {w=1u l=0.13u ng=1} {minimum inverter, late pull-ups}}
     }
+    {Ring release} {
+        {RLN    n     {ready enb vss vss} {w=0.5u l=0.13u ng=1} {minimum NOR, en low holds the ring}}
+        {RLM    n     {ready dlive vss vss} {w=0.5u l=0.13u ng=1} {minimum NOR, running timer holds the ring}}
+        {RLP    p     {rlm dlive vdd vdd} {w=2u l=0.13u ng=1} {series pair, doubled width}}
+        {RLQ    p     {ready enb rlm vdd} {w=2u l=0.13u ng=1} {series pair, doubled width}}
+    }
 }
 
 # Ports in SPICE order, with their xschem pin symbols
-set bias_ports {vdd iopin vss iopin en ipin pgate opin pcas opin}
+set bias_ports {vdd iopin vss iopin en ipin pgate opin pcas opin ready opin}

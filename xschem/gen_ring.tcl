@@ -143,7 +143,7 @@ foreach {net kind} $ring_ports {
 # Add current source and rail pull-down
 mos p MS -600 -800 mid pgate vdd vdd $size(src) "50 bias-branch fingers, 500 uA"
 mos p MC -600 -600 vrail pcas mid vdd $size(cas) "cascode finger copy, 50 fingers"
-mos n MPD -350 -600 vrail enb vss vss $size(pulldown) "leakage-only rail clamp"
+mos n MPD -350 -600 vrail enb vss vss $size(pulldown) "holds vrail low against the source until the bias is ready"
 mos n MEN -100 -600 enb en vss vss $size(logic_n) "minimum logic inverter"
 mos p MEP -100 -800 enb en vdd vdd $size(logic_p) "minimum logic inverter"
 

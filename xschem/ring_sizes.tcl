@@ -8,7 +8,7 @@ array set size {
     unit      {w=1.5u l=2u ng=1}
     src       {w=250u l=1u ng=50}
     cas       {w=250u l=0.3u ng=50}
-    pulldown  {w=1u l=0.13u ng=1}
+    pulldown  {w=10u l=0.13u ng=10}
     logic_n   {w=1u l=0.13u ng=1}
     logic_p   {w=2u l=0.13u ng=1}
     load_n    {w=1u l=0.13u ng=1}
