@@ -27,7 +27,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONDITIONS = $(CORNER) $(TEMP) $(VDD) "$(PASSIVES)" $(VCT) $(BAND)
 
 .PHONY: all netlist sim op500 startup startup_short bias_start ring_osc buf_drive tune pnoise \
-	test unit signoff gds layout pex lef model plots clean
+	test unit signoff gds merged layout pex lef model plots clean
 
 all: netlist
 
@@ -67,7 +67,7 @@ unit:
 
 # The whole-macro configuration runs longest, so the drawn cells' configurations
 # run beside it, one after another, and each log is printed once all have ended
-signoff: netlist gds $(if $(wildcard layout/lef.tcl),lef)
+signoff: netlist gds merged $(if $(wildcard layout/lef.tcl),lef)
 	@mkdir -p build/logs; \
 	echo "signoff run signoff/cartune.toml, beside the drawn cells' configurations"; \
 	signoff run signoff/cartune.toml > build/logs/cartune.log 2>&1 & whole=$$!; \
@@ -84,6 +84,19 @@ signoff: netlist gds $(if $(wildcard layout/lef.tcl),lef)
 	cat build/logs/cartune.log; \
 	exit $$status
 
+# Leaf netlists with parallel fingers merged, which the whole-macro rows simulate
+# The leaf configurations set no extracted netlist of their own, so signoff
+# extract gives Magic's netlist there.
+MERGED := $(CELLS:%=build/extracted/merged/%.spice)
+
+merged: $(MERGED)
+
+build/extracted/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/merge_parallel.tcl \
+		signoff/ring.toml signoff/bias.toml signoff/buf.toml
+	@mkdir -p build/extracted/merged
+	signoff extract signoff/$(*:cartune_%=%).toml $* --to build/extracted/magic
+	tclsh scripts/merge_parallel.tcl build/extracted/magic/$*.spice $@
+
 # Leaf layouts from their Magic scripts, then the assembled top, each once its script exists
 DRAWN_GDS := $(foreach cell,ring bias buf,$(if $(wildcard layout/$(cell).tcl),build/layout/cartune_$(cell).gds)) \
 	$(if $(wildcard layout/cartune.tcl),$(TOP_GDS))
@@ -91,10 +104,14 @@ DRAWN_GDS := $(foreach cell,ring bias buf,$(if $(wildcard layout/$(cell).tcl),bu
 gds: $(DRAWN_GDS)
 
 # Run one Magic layout script; its log goes beside the GDS
+# Magic returns success after a script error, so the old output goes first
+# and the log is searched for the error.
 define draw
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$(basename $(notdir $<)).log 2>&1 \
 		|| { tail -n 20 build/layout/$(basename $(notdir $<)).log; exit 1; }
+	@! grep -n '^Error' build/layout/$(basename $(notdir $<)).log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@"; tail -n 20 build/layout/$(basename $(notdir $<)).log; exit 1; }
 endef
 
