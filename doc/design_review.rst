@@ -6,9 +6,10 @@ cases: headroom, range, stability and start-up at the worst corner, and the
 budgets recomputed. The table keeps every finding with its fix and the run
 that covers it. Rows R9 to R11 come from a second reading of the
 architecture, R12 from the first phase-noise run of the whole macro, which
-changed the bias block, and R13 to R21 from a reading of the whole macro on
-schematics and of the plan for its layout, model and mismatch runs. Status
-is as of the last CI signoff run.
+changed the bias block, R13 to R21 from a reading of the whole macro on
+schematics and of the plan for its layout, model and mismatch runs, and R22
+to R27 from a reading of the plan for the whole drawn macro. Status is as of
+the last CI signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +173,7 @@ is as of the last CI signoff run.
      - The model bench prints the committed figures, and goals bound their
        difference from the same run's ``pnoise`` and ``startup`` figures.
      - Project rows ``model_pn_1mhz``, ``model_start`` and
-       ``start_enable_typical`` with two goals in signoff/cartune.toml
+       ``start_first_rise_typical`` with two goals in signoff/cartune.toml
        (0.5 dB and 10 %).
    * - R19
      - The dummy loads' PMOS have their body at vdd. Beside their stages they
@@ -199,3 +200,73 @@ is as of the last CI signoff run.
      - None needed. The lock check passes and notes that the ring's limits
        are its own.
      - The lock check of signoff/ring.toml in CI.
+   * - R22
+     - Both circuit faults patched the bias schematic generator and rebuilt
+       only the netlists. With the bias drawn, a patched schematic against an
+       unpatched layout fails LVS, so neither fault would reach
+       ``bias_start`` or ``model_agreement``.
+     - high
+     - The bias devices come from one table (xschem/bias_sizes.tcl) that the
+       schematic generator and layout/bias.tcl both read. Each fault patches
+       the table and builds with ``make netlist gds merged``, so the slip
+       reaches the drawn bias and LVS still matches.
+     - Both [[fault]] entries in signoff/cartune.toml, caught with the bias
+       drawn.
+   * - R23
+     - Magic extracts one device per finger, so the drawn bias and the whole
+       sign-off run grow in time, and three more configurations push CI past
+       30 minutes.
+     - medium
+     - Unmatched devices in few wide fingers, except where a device copies
+       another's finger width (the pgate driver, see the note on its finger
+       widths). The new configurations take their rows from short benches.
+       The whole-macro rows simulate the leaves' extraction with identical
+       parallel fingers merged into one instance (scripts/merge_parallel.tcl),
+       which halves their time.
+     - The CI wall time in doc/notes/cpu-budget.md.
+   * - R24
+     - The ring's 500 uA source was fed through a 0.3 um Metal2 spine and one
+       Via1 a row, about 5 mV below the vdd that the bias's diode sees, which
+       lowers the ring current by 3.7 % at tt.
+     - medium
+     - A wide vdd feed with two Via1 rows and a Via2 array into each source
+       row, and the bias's vdd pin taken from the source's own vdd tie by a
+       2 um Metal4 line with Via3 arrays. The diode's source reaches the
+       pin on a track that carries no current.
+     - The computed drop in the note on the ring's vdd feed (0.02 mV
+       between diode and source at tt); ``macro_vct_500`` on the extracted
+       macro.
+   * - R25
+     - Magic's LEF obstructs only drawn layers, so a chip's TopMetal2 stripe
+       could cross the 20 pF ``pgate`` array and couple supply ripple into
+       ``pgate``.
+     - medium
+     - A TopMetal2 comb on the bias's quiet vdd covers the filter and timer
+       arrays, and ``lef write -hide`` obstructs TopMetal2 over its extent.
+     - signoff's lef check in signoff/macro.toml; the TopMetal2 OBS in
+       build/layout/cartune.lef.
+   * - R26
+     - A route from ``tap`` to the buffer would load node 1 alone, about
+       2 fF more than the other four nodes.
+     - medium
+     - The buffer is drawn in the ring's frame with its coupling capacitor in
+       stage 1's empty load slot, so node 1 carries the same top-plate
+       contact and bridge as the others. signoff/macro.toml runs the 500 MHz
+       search on the assembled, extracted macro.
+     - ``macro_vct_500`` in signoff/macro.toml at every corner; each node's
+       wiring in the top's extraction (README, Layout).
+   * - R27
+     - At enable ``clk_out`` rose within 0.5 ns and stayed high until the ring
+       ran, so a counter behind the macro saw one rising edge more than the
+       model gives.
+     - medium
+     - The buffer pulls its self-biased input to vdd while disabled, and its
+       feedback resistor is short enough that re-centring does not overshoot
+       into an edge. The first cycles then still ran slowly on a rising
+       current (a 3.66 ns first pulse at tt), so the bias now releases the
+       ring (``ready``) only when its pgate driver has finished. The model's
+       ``T_START`` is the transistors' first rise.
+     - Project rows ``start_first_pulse`` (every corner) and
+       ``start_first_pulse_mismatch``; ``buf_early_edges`` in
+       signoff/buf.toml; the model's enable test and the goal
+       ``model_first_rise_difference``.

@@ -39,6 +39,19 @@ proc port_at {leaf name} {
 foreach leaf {cartune_ring cartune_bias cartune_buf} {
     set box($leaf) [outline $leaf]
 }
+
+# Find the extent of the bias's capacitor arrays on a flat copy
+load cartune_bias
+flatten cartune_bias_flat
+load cartune_bias_flat
+select top cell
+box values {*}[box values]
+select area mimcap
+set bias_mim [select bbox]
+select clear
+load cartune_bias
+cellname delete cartune_bias_flat
+puts "cartune: bias capacitor arrays at $bias_mim"
 foreach name {vdd vss en band0 band1 band2 vct pgate pcas tap} {
     set ring($name) [port_at cartune_ring $name]
 }
@@ -168,10 +181,11 @@ rect via3 [expr {$x_bus - 0.9}] [expr {$y_quiet - 0.9}] [expr {$x_bus + 0.9}] [e
 # The plate also obstructs TopMetal2 in the abstract, so no chip stripe
 # crosses the pgate filter or the timers.
 puts "cartune: drawing the TopMetal2 shield"
-set shield_x0 [expr {$bias_dx + 40.0}]
-set shield_x1 [expr {$bias_dx + 309.5}]
-set shield_y0 [expr {$bias_dy + 97.0}]
-set shield_y1 [expr {$bias_dy + 227.0}]
+lassign $bias_mim mim_x0 mim_y0 mim_x1 mim_y1
+set shield_x0 [expr {$bias_dx + $mim_x0 - 2.0}]
+set shield_x1 [expr {$bias_dx + $mim_x1 + 2.0}]
+set shield_y0 [expr {$bias_dy + $mim_y0 - 2.0}]
+set shield_y1 [expr {$bias_dy + $mim_y1 + 2.0}]
 # TopMetal2 wider than 30 um needs slits, so the plate is a comb of 25 um
 # fingers on a 3 um spine, 5.5 um apart where wide TopMetal2 needs 5 um.
 set spine_h 3.0

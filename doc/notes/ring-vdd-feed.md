@@ -76,3 +76,31 @@ errors and `--only lvs` matches 82 devices and 10 ports. The drawn ring alone
 526.7 MHz with 500.2 uA and a swing of 0.771 V, with `vrail` at 0.698 V. The
 ring bench feeds the source from its own bias branch on the same vdd, so this
 figure does not show the feed either.
+
+## In the assembled macro
+
+The macro's vdd pin enters the bus from below on a Metal3 column 4.1 um wide,
+so the ring's current flows up the bus to the two straps. The bias's vdd pin
+lands on the bus at y = 29.05 um (ring frame), 1.04 um below the label, and
+is the bias's star point: its diode source and the `pgate` capacitor's plate
+hang on a track (vddq) that carries no current and meets the rest of the
+bias's supply only at that pin. The line from the bus to the pin therefore
+carries the bias's own supply current, 41.6 uA at tt and 50.4 uA at
+ss_cold_bcs and ff_hot (`bias_copy`, extracted bias).
+
+| Segment | Geometry | Current | Drop (uV) |
+|---|---|---|---|
+| Bus, Metal3, landing to label | 2.2 um wide, 1.04 um | 250 uA | -10 |
+| Via3 array on the bus | 16 cuts | 41.6 uA | 23 |
+| Line, Metal4 | 2 um wide, 9.6 um | 41.6 uA | 18 |
+| Via3 row on the pin's track | 7 cuts | 41.6 uA | 53 |
+| Pin track, Metal3, to the spine | 0.3 um wide, 1.1 um | 41.6 uA | 13 |
+| Total, label to the diode's star | | | 97 |
+
+The bus segment is negative because the landing lies below the label, on
+the side the current comes from. Against the label, the diode's source sits
+about 0.10 mV low and the farthest source finger 0.12 mV low (the part of the
+drop above that the diode's own finger does not repeat), so the two differ
+by about 0.02 mV at tt and 0.03 mV at the corners with the highest bias
+current. Both are far inside the 0.5 mV of the plan. The Via3 resistance is
+taken as 9 Ohm a cut, as for Via1 and Via2 above.
