@@ -99,8 +99,12 @@ proc ::plots::netlist_source {folder} {
     set names {cartune_ring ring cartune_bias bias cartune_buf buffer}
     set extracted {}
     set schematic {}
+    set seen {}
     foreach line [split [::cartune::read_file $path] \n] {
         if {![regexp {^\*\s+(cartune_\w+)\s*(,\s*extracted)?} $line -> cell drawn]} continue
+        # The first mention of a cell names its netlist, a title line of the netlist may follow
+        if {[dict exists $seen $cell]} continue
+        dict set seen $cell 1
         set name [expr {[dict exists $names $cell] ? [dict get $names $cell] : $cell}]
         if {$drawn ne ""} {
             lappend extracted $name
@@ -231,8 +235,20 @@ proc ::plots::startup_plot {png table caption} {
         }
     }
     set stop [expr {[lindex $times end] * 1e6}]
-    set closeFrom [expr {$enableUs - 0.05}]
-    set closeTo [expr {$enableUs + 0.3}]
+
+    # Centre the close-up on the first rise of clk_out after enable
+    set firstUs ""
+    foreach row $rows {
+        if {[lindex $row 0] > $enableUs && [lindex $row 1] > 0.5} {
+            set firstUs [lindex $row 0]
+            break
+        }
+    }
+    if {$firstUs eq ""} {
+        error "startup plot: clk_out never rises after enable"
+    }
+    set closeFrom [expr {$firstUs - 0.02}]
+    set closeTo [expr {$firstUs + 0.06}]
 
     if {[llength $enable] > 0} {
         set enableCurve ", \$wave using 1:3 with lines linecolor rgb \"gray50\" title \"en\""

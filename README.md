@@ -8,136 +8,179 @@ carries an inversion-mode (IMOS) varactor for fine tuning by `vct`, and three
 binary-weighted IMOS banks selected by `band0..band2` cover the process
 spread. A beta-multiplier bias with an rsil resistor sets the 500 uA ring
 current through a 2 MOhm, 20 pF filter, and an AC-coupled self-biased buffer
-turns node 1 into a full-swing clock.
+turns node 1 into a full-swing clock. After enable the bias's pgate driver
+brings the source gate to its final value, and only then does the bias
+release the ring (`ready`), so the first clock cycle already runs at full
+current.
 
 ```
- en ──────────┬──────────────────────┬───────────────────────┐
-        ┌─────┴──────┐ pgate  ┌──────┴──────────────┐  tap  ┌─┴────────────┐
+ en ──────────┬──────────────────────────────────────────────┐
+        ┌─────┴──────┐ pgate  ┌─────────────────────┐  tap  ┌─┴────────────┐
         │cartune_bias├───────►│ cartune_ring (core) ├──────►│ cartune_buf  ├──► clk_out
         │ beta mult. │ pcas   │ cascode source,     │       │ cmim coupling│
         │ rsil, start├───────►│ 5 stages + varactors│       │ self-biased  │
-        │ rhigh+cmim │        │ 3 banks, drivers    │       │ inverters    │
-        └────────────┘        └──▲──────────▲───────┘       └──────────────┘
+        │ rhigh+cmim │ ready  │ 3 banks, drivers    │       │ inverters    │
+        │ timers     ├───────►│ (ring enable)       │       └──────────────┘
+        └────────────┘        └──▲──────────▲───────┘
                            vct ──┘  band0..2┘
 ```
 
 ## Pins
 
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | one supply |
-| en | input | CMOS | high runs the macro, low leaves leakage only and holds `clk_out` low |
-| band0..band2 | input | CMOS | binary band code, a higher code lowers the frequency |
-| vct | analog input | 0 to 0.8 V | fine tuning, a higher `vct` raises the frequency |
-| clk_out | output | CMOS | clock to standard-cell inputs, 50 fF at most |
+Every pin lies on the macro's bottom edge except `clk_out`, which leaves on
+the right edge. Places are the pin shapes of build/layout/cartune.lef, in um
+from the macro's lower-left corner (the macro is 453.52 um by 226.38 um).
+
+| Pin | Direction | Range | Layer | Place (x, y) | Function |
+|---|---|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | Metal3 | 337.70 to 341.93, 0 | one supply |
+| vss | supply | 0 V | Metal3 | 335.10 to 337.10, 0 | ground and substrate |
+| en | input | CMOS | Metal4 | 333.45 to 333.85, 0 | high runs the macro, low leaves leakage only and holds `clk_out` low |
+| band0..band2 | input | CMOS | Metal4 | 343.23, 345.23, 347.23 (0.4 wide), 0 | binary band code, a higher code lowers the frequency |
+| vct | analog input | 0 to 0.8 V | Metal4 | 444.03 to 444.43, 0 | fine tuning, a higher `vct` raises the frequency |
+| clk_out | output | CMOS | Metal4 | 453.52, 104.90 to 105.30 | clock to standard-cell inputs, 50 fF at most |
 
 The SPICE order is `vdd vss en band0 band1 band2 vct clk_out` (spice/cartune.spice).
+The abstract obstructs every layer up to TopMetal2 over the area that the
+macro draws on it, so a chip route or stripe stays off the macro.
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at the four corners, the
 tuning gain of each band, the phase-noise paths, the plots and the model. The
-table below comes from the clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on every configuration) of commit 43f4ff7, at the four locked
-corners tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss, 1.08 V, -40 C,
-bcs passives) and ff_hot (ff, 1.32 V, 105 C, bcs passives). Every row
-simulates the drawn ring core as extracted by signoff (capacitance only) with
-the bias and buffer schematics, which are not drawn. Mismatch rows use ten
-fixed-seed samples at tt. The phase noise is an estimate (see below). Both
-configurations end in SIGNOFF PASS, both planted circuit faults and the
-planted layout fault are caught, and the whole run took 28.5 minutes on
-8 cores.
+table below comes from the sign-off run (`make test`, which runs `signoff
+run` on every configuration) of commit 6e3719c, at the four locked corners tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss,
+1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, bcs passives).
+Every row simulates the drawn bias, ring and buffer as extracted by signoff
+(capacitance only), with identical parallel fingers merged into one
+instance. In that run the benches' standard-cell driver and loads were still
+simulated from the kit's netlist, so signoff labelled the transistor rows
+"met on the schematic"; they now take the kit's layout too. Mismatch rows use
+ten fixed-seed samples at tt. The phase noise is an estimate (see below).
+All five configurations passed every row, both circuit faults and both
+layout faults were caught, and the run took 23.0 minutes on 8 cores. Its only
+failure was the goal that holds the model's first edge to the transistors,
+because the model had not yet been fitted to that run; the committed
+parameters are fitted to it. The ring-only figures are those of the CI run of
+commit c04a5e1, before the bias and buffer were drawn.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.256 V (band 3) | 0.256 V (tt, band 3) to 0.331 V (ff_hot, band 7) | met |
-| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.248 to 0.373 V | 0.248 V (sample 10) | met |
-| Fine tuning span, worst band | at least 10 % | 14.94 % | 13.75 % (ss_cold) | met |
-| Overlap of adjacent bands, worst pair | at least 2 % | 10.01 % | 9.19 % (ss_cold) | met |
-| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.6 dBc/Hz | -102.3 dBc/Hz (ss_cold) | met |
-| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.58 % | 2.75 % (ss_cold_bcs) | met |
-| Full swing after enable | at most 2 us | 0.188 us | 0.386 us (ss_cold) | met |
-| Macro power at 500 MHz, tt | at most 0.8 mW | 0.702 mW | | met |
-| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 525.2 MHz | | met |
-| Output swing at the load | at least 90 % of vdd | 103.3 % | 101.8 % (ff_hot) | met |
-| Bias settling after a supply ramp | at most 2 us | 0 us | 1.058 us (ff_hot) | met |
-| Model frequency error at held-out points, tt | at most 3 % | 0.25 % | | met |
-| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.923 us | met |
-| Supply current with en low (own row) | at most 5 uA | 0.053 uA | 2.08 uA (ff_hot) | met |
-| Period within 2 % after enable (own row) | at most 2 us | 0.307 us | 0.572 us (ss_cold) | met |
-| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.186 to 0.190 us | 0.190 us (sample 4) | met |
-| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.284 to 0.338 us | 0.338 us (sample 4) | met |
-| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.6 dBc/Hz | | met, difference 0 dB |
-| Start-up time that the model holds (own row, goal within 10 % of startup) | at most 2 us | 0.188 us | | met, difference 0 % |
-| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.771 V | 0.644 V (ff_hot) | met |
-| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.6 dBc/Hz | | met (stretch) |
-| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.1 dBc/Hz | | met (stretch) |
+| Row | Limit | tt | Worst (corner) | Ring only, tt / worst | Status |
+|---|---|---|---|---|---|
+| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.265 V (band 3) | 0.262 V (ss_cold, band 0) to 0.358 V (ff_hot, band 7) | 0.256 / 0.331 V | met |
+| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.244 to 0.294 V | 0.244 V (sample 8) | 0.248 to 0.373 V | met |
+| Fine tuning span, worst band | at least 10 % | 14.96 % | 13.74 % (ss_cold) | 14.94 / 13.75 % | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 10.02 % | 9.11 % (ss_cold) | 10.01 / 9.19 % | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.6 dBc/Hz | -102.3 dBc/Hz (ss_cold) | -102.6 / -102.3 dBc/Hz | met |
+| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.61 % | 2.74 % (ss_cold_bcs) | 1.58 / 2.75 % | met |
+| Full swing after enable | at most 2 us | 0.580 us | 0.855 us (ss_cold) | 0.188 / 0.386 us | met |
+| Macro power at 500 MHz, tt | at most 0.8 mW | 0.710 mW | | 0.702 mW | met |
+| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 524.0 MHz | | 525.2 MHz | met |
+| Output swing at the load | at least 90 % of vdd | 103.1 % | 101.7 % (ff_hot) | 103.3 / 101.8 % | met |
+| Bias settling after a supply ramp | at most 2 us | 0.025 us | 0.964 us (ff_hot) | 0 / 1.058 us | met |
+| Model frequency error at held-out points, tt | at most 3 % | 0.61 % | | 0.25 % | met |
+| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 1.053 us | 0.923 us | met |
+| Supply current with en low (own row) | at most 5 uA | 0.054 uA | 2.09 uA (ff_hot) | 0.053 / 2.08 uA | met |
+| Period within 2 % after enable (own row) | at most 2 us | 0.733 us | 1.046 us (ss_cold) | 0.307 / 0.572 us | met |
+| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.567 to 0.585 us | 0.585 us (sample 6) | 0.186 to 0.190 us | met |
+| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.664 to 0.787 us | 0.787 us (sample 6) | 0.284 to 0.338 us | met |
+| First high pulse of clk_out after enable (own row) | at most 2 ns | 0.88 ns | 0.88 ns (tt) | 131.7 ns at tt | met |
+| First high pulse, 10 samples at tt (own row) | at most 2 ns | 0.85 to 0.90 ns | 0.90 ns (sample 10) | | met |
+| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.6 dBc/Hz | | -102.6 dBc/Hz | met, difference 0.01 dB |
+| First edge that the model holds (own row, goal within 10 % of startup's first rise) | at most 2 us | 0.580 us (fitted to this run) | | | met after the fit |
+| Drawn bias alone, copy of the ring source (own row, signoff/bias.toml) | 410 to 650 uA | 505.5 uA | 427.4 (ss_cold) to 617.4 uA (ff_hot) | | met |
+| Drawn bias alone, settling of that copy (own row, signoff/bias.toml) | at most 1.25 us | 0.838 us | 1.101 us (ss_cold) | | met |
+| Drawn buffer alone, swing, duty and early edges (own rows, signoff/buf.toml) | at least 90 %, 45 to 55 %, none | 100 %, 48.7 %, 0 | 100 %, 46.9 % (ss_cold_bcs), 0 | | met |
+| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.644 V (ff_hot) | 0.771 / 0.644 V | met |
+| Assembled macro extracted whole, vct for 500 MHz (own row, signoff/macro.toml) | 0.2 to 0.5 V | 0.265 V | 0.262 V (ss_cold) to 0.358 V (ff_hot) | | met |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.6 dBc/Hz | | -102.6 dBc/Hz | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.1 dBc/Hz | | -158.1 dBc/Hz | met (stretch) |
 
-At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.256 V,
-where the macro draws 0.702 mW. The phase-noise estimate at tt splits into
--107.6 dBc/Hz from the ring devices, -105.4 dBc/Hz from the current source and
--110.5 dBc/Hz from the bias and its filters, with a tuning gain of
-296 MHz/V.
+Start-up is slower than with the ring alone on purpose. The ring waits for
+the bias's pgate driver (0.47 to 0.86 us after enable over the corners), so
+that its first cycle runs at full current and the first high pulse of
+`clk_out` lasts under 1 ns instead of the 3.7 to 8.2 ns of a ring that starts
+on a rising current (see doc/notes/start-first-pulse.md).
 
-Against the schematic without wire loads (`sim` bench, schematic runs made
-with `signoff sim ... --schematic` on the same schematics), extraction of
-the drawn ring moves the frequency at band 3 and `vct` 0.35 V as follows.
+At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.265 V,
+where the macro draws 0.710 mW. The phase-noise estimate at tt splits into
+-107.7 dBc/Hz from the ring devices, -105.4 dBc/Hz from the current source and
+-110.6 dBc/Hz from the bias and its filters, with a tuning gain of
+293 MHz/V.
 
-| Corner | Schematic | Extracted ring | Shift |
+At ff_hot the extracted ring ran 0.4 % faster than its schematic, while it
+runs 0.7 to 1.5 % slower at the other corners. The cause is traced in
+doc/notes/ring-ff-hot-shift.md: the per-finger terms of the PSP model
+(-9 %), the `pre_layout` parameter that the extraction turns off (+16 %) and
+the wiring (-6 %) nearly cancel, and at ff the thinner oxide leaves a small
+net gain. The junction areas and perimeters are not the cause.
+
+## Layout
+
+![cartune layout](doc/cartune.png)
+
+The whole macro is drawn in Magic with the kit's device generators and
+hand-placed wiring, one script a cell (`layout/ring.tcl`, `layout/bias.tcl`,
+`layout/buf.tcl`) and one for the assembly (`layout/cartune.tcl`), which
+writes build/layout/cartune.gds. `make lef` writes build/layout/cartune.lef
+with Magic's `lef write -hide`. The picture comes from `layout/render.py`.
+
+| Cell | Size | Area (signoff) | DRC and LVS |
 |---|---|---|---|
-| tt | 528.7 MHz | 525.2 MHz | -0.7 % |
-| ss_cold | 433.6 MHz | 426.9 MHz | -1.5 % |
-| ss_cold_bcs | 562.8 MHz | 555.9 MHz | -1.2 % |
-| ff_hot | 653.9 MHz | 656.3 MHz | +0.4 % |
+| cartune_ring | 115.16 um x 45.52 um | 5252 um^2 | signoff/ring.toml, clean and matched |
+| cartune_bias | 331.84 um x 226.12 um | 75086 um^2 | signoff/bias.toml, clean and matched |
+| cartune_buf | 15.31 um x 43.02 um | 661 um^2 | signoff/buf.toml, clean and matched |
+| cartune (macro) | 453.52 um x 226.38 um | 102668 um^2 (from the LEF size) | signoff/macro.toml, clean and matched, LEF checked |
 
-At ff_hot the extracted ring runs 0.4 % faster than its schematic. The
-cause has not been traced.
+The bias sits left of the ring's source end with its `pgate` output level
+with the ring's source gates, 6 um away. `pgate` runs 12.6 um and `pcas`
+26.0 um on Metal2 and Metal3 from the bias's edge into the ring, under the
+ring's vdd bus and beside no switching line. The bias's vdd pin is its star
+point and joins the ring's vdd bus at the source's own tie, and the computed
+drop between the bias's diode and the ring's source is 0.02 mV at tt
+(doc/notes/ring-vdd-feed.md). The buffer is drawn in the ring's frame above
+it, with its coupling capacitor in stage 1's empty load slot, so node 1
+carries the same capacitor contact and bridge as the other four nodes. A
+TopMetal2 comb on the bias's quiet vdd covers the bias's filter and timer
+capacitor arrays. Metal1 bridges join the three vss guard rings. The ring's
+band, enable and vct inputs drop to its bottom edge on Metal4.
 
-## Drawn core
+The wiring below is summed from signoff's extraction of the assembled macro
+(`signoff extract signoff/macro.toml cartune`, capacitance only) at
+commit 6e3719c. Every ring node stays within its 15 fF budget, and the five
+agree within 1.08 fF. In the ring alone, tap carries 14.28 fF and n5
+13.67 fF; the buffer's capacitor contact and the routing above the ring add
+0.62 fF and 0.23 fF.
 
-![cartune_ring layout](doc/cartune_ring.png)
-
-The ring core is drawn by `layout/ring.tcl` in Magic with the kit's device
-generators and hand-placed wiring. Its five stage tiles sit in one row in the
-order 1 5 2 4 3 between two dummy tiles, so that every ring connection spans
-two tiles at most. The cascode source and the band drivers sit at the left
-end in their own n-well at vdd. The ring PMOS share one n-well at `vrail`,
-and the dummy loads' PMOS sit in a separate vdd n-well strip along the row.
-A vss guard ring surrounds the core. The cell is 113.36 um by 45.52 um
-(signoff counts 5170 um^2), and signoff/ring.toml finds no DRC error and a
-unique LVS match.
-
-The wiring below is summed from signoff's extraction of the ring in the CI
-run of commit 43f4ff7 (build/signoff/ring/netlists/cartune_ring.spice,
-capacitance only). Every ring node is within its 15 fF budget, and the five agree within
-1.11 fF. doc/notes/layout-ring-first-cut.md describes the three cuts that
-brought the wiring from 27 fF down.
-
-| Node | Wiring in the extraction |
+| Node | Wiring in the macro's extraction |
 |---|---|
-| tap | 14.28 fF |
+| tap (node 1) | 14.90 fF |
 | n2 | 14.76 fF |
 | n3 | 13.82 fF |
 | n4 | 14.78 fF |
-| n5 | 13.67 fF |
-| vrail | 51.91 fF |
+| n5 | 13.90 fF |
+| vrail | 54.38 fF |
 
-`make layout` also prints the margins of two kit rules that the project
-measures with its own script. The figures below come from `tclsh
-layout/rules.tcl` run by hand on the GDS of the same commit. They gate
-nothing, because signoff's DRC judges the rules.
+`make layout` also prints the margins of kit rules that the project measures
+with its own script (`layout/rules.tcl`). The figures below come from that
+script run by hand on the GDS of commit 6e3719c. They gate nothing, because
+signoff's DRC judges the rules. A margin of zero means that the layout sits
+exactly on the rule.
 
-| Rule | Worst case | Rule value | Margin |
-|---|---|---|---|
-| LU.b, N+ area to a substrate tie | 5.87 um | 20 um | 14.13 um |
-| Metal1 space beside a wide line | 0.52 um | 0.22 um | 0.30 um |
-| Metal2 space beside a wide line | 1.60 um | 0.24 um | 1.36 um |
-| Metal3 space beside a wide line | 1.46 um | 0.24 um | 1.22 um |
+| Rule | ring | bias | buffer | macro |
+|---|---|---|---|---|
+| LU.b, N+ area to a substrate tie (limit 20 um) | 5.87 um | 12.85 um | 4.60 um | 12.85 um |
+| Metal1 space beside a wide line (rule 0.22 um) | 0.52 um | 0.52 um | 0.67 um | 0.52 um |
+| Metal2 space beside a wide line (rule 0.24 um) | 0.45 um | none | none | 0.45 um |
+| Metal3 space beside a wide line (rule 0.24 um) | 0.65 um | none | none | 0.60 um |
+| Metal4 space beside a wide line (rule 0.24 um) | none | none | none | 0.65 um |
+| Metal5 space beside a line wider than 10 um (rule 0.60 um) | none | 0.60 um | none | 0.60 um |
+| TopMetal2 space beside a wide line (rule 5.0 um) | none | none | none | 5.50 um |
 
-Metal4, Metal5 and TopMetal2 carry no pair that a wide-line rule applies to.
-The script counts a pair of wide lines even where other metal lies between
-them, so its figure can be smaller than a shielded check's, never larger.
+"none" means the cell holds no pair that the rule applies to. The Metal5
+pairs at zero margin lie inside the kit generator's capacitor arrays. The
+script counts a pair of wide lines even where other metal lies between them,
+so its figure can be smaller than a shielded check's, never larger.
 
 The macro has no logic. The band and enable pins are decoded by transistor
 drivers inside the cells, so no logic bench, OpenROAD flow or logic fault
@@ -169,13 +212,17 @@ configuration in `signoff/`.
 | `make pnoise CORNER=ff TEMP=105` | phase-noise estimate at 500 MHz and its noise paths |
 | `make op500`, `make startup`, `make bias_start` | the 500 MHz search, start-up from enable, bias start-up from a supply ramp |
 | `make netlist` | xschem netlists of the three leaf cells into `build/netlist/` |
-| `make layout` | draws the ring core (`layout/ring.tcl` in Magic) into `build/layout/cartune_ring.gds`, runs signoff's DRC on it and prints the project's own rule margins |
-| `make pex` | runs signoff's LVS and extraction of the ring core into `build/extracted/cartune_ring.spice`, then `make tune` and `make pnoise` on it |
+| `make gds` | draws the three leaves and the assembled macro in Magic into `build/layout/` |
+| `make layout` | draws all four cells, runs signoff's DRC on each and prints the project's own rule margins for each |
+| `make pex` | runs signoff's LVS and extraction of every cell into `build/extracted/`, then `make tune` and `make pnoise` on the extracted leaves |
+| `make lef` | writes the macro's abstract, `build/layout/cartune.lef` |
+| `make merged` | writes each leaf's extraction with identical parallel fingers merged (`build/extracted/merged/`), which the whole-macro sign-off rows simulate |
 | `make plots RUN=... RUN_NAME=...` | redraws the PNG plots in `doc/` from a finished signoff run (needs gnuplot) |
 | `make model RUN=folder` | fits the SystemVerilog model to the tt tables of a signoff run (default `build/signoff/cartune/spec`) and writes `model/cartune_params.svh` |
 
-Once `make pex` has written the extracted ring, every bench run by hand uses
-it in place of the ring schematic, and says so in its first lines. `make tune`
+Once `make pex` has written an extracted leaf, every bench run by hand uses
+it in place of that leaf's schematic, and says which leaves it took in its
+first lines. `make tune`
 and `make pnoise` use every core unless you set `CARTUNE_JOBS`, and `make tune`
 reports each band as it finishes.
 
@@ -219,7 +266,7 @@ met within 0.26 %, and the file lists each point against the fit.
 | `C0`, `C_UNIT` | fixed load and one band step, as shares of C0 |
 | `C_VAR1` to `C_VAR3`, `KNEE` | varactor polynomial and its knee (V) |
 | `L_DBC`, `L_OFFSET`, `F0` | phase-noise estimate, its offset and its carrier |
-| `T_START` | full swing after enable at tt (s) |
+| `T_START` | first rising edge of `clk_out` after `en` rises, at tt (s) |
 | `DUTY` | high share of the period, 0.5 unless you override it |
 | `SEED` | jitter seed, which the plusarg `+seed=` overrides |
 
@@ -245,11 +292,11 @@ model's own edges at 40 % duty, where it must agree with `L_DBC` within
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics, the Tcl and Python scripts that type out the regular ones, and the ring's size table |
-| `layout/` | the ring core's Magic script, the rhigh marker step, the rule-margin script and the layout picture script |
+| `xschem/` | leaf schematics, the Tcl scripts that type out the ring and the bias, and the ring's and the bias's device tables |
+| `layout/` | the Magic scripts of the three leaves and of the assembly with their shared procs, the LEF script, the rhigh marker step, the rule-margin script and the layout picture script |
 | `spice/` | hand-written top level |
 | `benches/` | ngspice testbenches, the shared bench surroundings and the model's point bench |
-| `scripts/` | Tcl measurement code, the command benches (`tune`, `pnoise`), the hand-run front end, the model fit and the model runner |
+| `scripts/` | Tcl measurement code, the command benches (`tune`, `pnoise`), the hand-run front end, the model fit, the model runner and the finger merge of the extracted leaves |
 | `model/` | the SystemVerilog model and its fitted parameters |
 | `tests/` | tcltest cases for the measurement code, the rule-margin script, the model fit and the model (testbenches in `tests/model/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |

@@ -80,3 +80,40 @@ that simulated more than their figures need.
   disabled macro already sits at its operating point from the first step.
   `startup` ends 2 us after enable, where the row's limit lies, and the
   mismatch runs 1 us after enable.
+
+## The whole macro drawn
+
+Drawing the bias and the buffer put every leaf's extraction into the
+whole-macro rows, and three more configurations (bias, buffer and the
+assembled macro) run beside them. The first sign-off run of the drawn macro
+(`make test` of commit 9a3f401) took 45.4 minutes on 8 cores and 306
+CPU-minutes, against an aim of 30.
+
+Magic writes one device line a finger. The ring's 50-finger source and
+cascode alone gave 92 PSP instances, and the three leaves together 379,
+where the schematics hold about 90. Over 90 % of ngspice's time goes to the
+PSP evaluation. Measured at tt in `op500`, the drawn bias and buffer added
+24 % to the ring-only run, and `startup_short` 10 %.
+
+What was done:
+
+- The unmatched bias devices were drawn in few wide fingers (review row on
+  the extracted finger count). The pgate driver keeps ten fingers on each
+  device, because its copies must have the finger width of the devices they
+  copy (see the note on the driver's finger widths).
+- `make merged` writes each leaf's extraction with identical parallel
+  fingers written once with m=N (`scripts/merge_parallel.tcl`), and
+  signoff/cartune.toml signs off on those netlists, which signoff checks
+  against the schematics by LVS. The ring's 255 MOS lines become 86, the
+  bias's 127 become 84. One `op500` run at tt took 490 CPU-seconds instead of
+  968, and gave the same 500 MHz point within 0.3 % of `vct`. The merge
+  is exact: without the benches' 1e12 Ohm `rshunt`, both netlists agree to
+  0.5 uV on `pgate`.
+- The bias, buffer and macro configurations take their rows from short
+  benches (`bias_copy` 3 us, `buf_drive` 0.5 us, `macro_op500` the 500 MHz
+  search alone), 4 to 30 seconds a corner for the leaves.
+
+The sign-off run of commit 6e3719c, with the merged leaves, took
+23.0 minutes on 8 cores and 164 CPU-minutes. The longest paths were the
+`pnoise` bench (four corners side by side) and `startup_short` with its ten
+samples.
