@@ -1,31 +1,17 @@
 # cartune_bias layout
 
-set layout_dir [file dirname [file normalize [info script]]]
-set root [file dirname $layout_dir]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-source [file join $root xschem bias_sizes.tcl]
+# Load the shared drawing procs
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set layout_cell cartune_bias
 
 # Read the device table
-proc size_dict {text} {
-    set result [dict create]
-    foreach item $text {
-        lassign [split $item =] key value
-        dict set result $key [string trimright $value u]
-    }
-    return $result
-}
-
+source [file join $root xschem bias_sizes.tcl]
 foreach {title devices} $bias_groups {
     foreach device $devices {
         lassign $device name type nets size
         set table($name) [list $type $nets [size_dict $size]]
     }
 }
-
-# Load the shared drawing procs
-source [file join $layout_dir draw.tcl]
-set layout_cell cartune_bias
 
 # Place one via cut with its landings
 # Landings are narrow and tall, so neighbouring columns 0.51 um apart stay
@@ -88,14 +74,10 @@ proc unit_of {name} {
 
 # Split a device into one-finger units, for common-centroid rows
 proc finger_units {name} {
-    global table
-    lassign $table($name) type nets size
-    lassign $nets drain gate source
-    set ng [dict get $size ng]
+    lassign [unit_of $name] name type finger_w l ng columns gate
     set result {}
     for {set i 0} {$i < $ng} {incr i} {
-        lappend result [list $name.$i $type [expr {[dict get $size w] / $ng}] [dict get $size l] 1 \
-            [list $source $drain] $gate]
+        lappend result [list $name.$i $type $finger_w $l 1 [lrange $columns 0 1] $gate]
     }
     return $result
 }
@@ -265,62 +247,23 @@ proc near_first {columns a b} {
     return [expr {($ib % 2) - ($ia % 2)}]
 }
 
-# Generate the segmented resistors
-proc resistor_cell {name} {
-    global table res_cache
-    lassign $table($name) type nets size
-    set key "$type [dict get $size w] [dict get $size l] [dict get $size series]"
-    if {![info exists res_cache($key)]} {
-        set params [dict merge [sg13g2::${type}_defaults] [dict create \
-            w [dict get $size w] l [dict get $size l] nx [dict get $size series] \
-            guard 0 bar 0 vias 0 doports 1]]
-        catch {set params [sg13g2::${type}_check $params]}
-        set cell [magic::gencell_makecell sg13g2::$type {*}$params]
-        load $cell
-        select top cell
-        lassign [box values] bx0 by0 bx1 by1
-        set tops {}
-        set bottoms {}
-        for {set i 0} {$i < [dict get $size series]} {incr i} {
-            findlabel R1_$i
-            lappend tops [lrange [box values] 0 1]
-            findlabel R2_$i
-            lappend bottoms [lrange [box values] 0 1]
-        }
-        load cartune_bias
-        set res_cache($key) [list $cell $bx0 $by0 $bx1 $by1 $tops $bottoms]
-    }
-    return $res_cache($key)
-}
-
 # Place a resistor by its lower left corner and chain its segments
 proc place_resistor {name x0 y0 rail rail_y} {
     global table
     lassign $table($name) type nets size
-    lassign [resistor_cell $name] cell bx0 by0 bx1 by1 tops bottoms
+    set resistor [resistor_cell $type [dict get $size w] [dict get $size l] [dict get $size series]]
+    lassign $resistor cell bx0 by0 bx1 by1 tops bottoms
     set ox [expr {$x0 - $bx0}]
     set oy [expr {$y0 - $by0}]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $ox] [snap $oy]
-    set count [llength $tops]
-    # Segment k runs from its top end to its bottom end on odd k, and back
-    for {set k 0} {$k < $count - 1} {incr k} {
-        if {$k % 2 == 0} {
-            set a [lindex $bottoms $k]
-            set b [lindex $bottoms [expr {$k + 1}]]
-        } else {
-            set a [lindex $tops $k]
-            set b [lindex $tops [expr {$k + 1}]]
-        }
-        set y [expr {$oy + [lindex $a 1]}]
-        rect metal1 [expr {$ox + [lindex $a 0] - 0.23}] [expr {$y - 0.08}] [expr {$ox + [lindex $b 0] + 0.23}] [expr {$y + 0.08}]
-    }
+    chain_resistor $resistor $ox $oy
+
+    # Bring out the first end, and the last one to its rail or a terminal
     set first [lindex $tops 0]
     set x_first [expr {$ox + [lindex $first 0]}]
     set y_first [expr {$oy + [lindex $first 1]}]
     via_cut 1 $x_first $y_first
     terminal [lindex $nets 0] $x_first $y_first n
-    if {$count % 2 == 0} {
+    if {[llength $tops] % 2 == 0} {
         set last [lindex $tops end]
     } else {
         set last [lindex $bottoms end]
@@ -609,14 +552,7 @@ set ring_y0 -1.8
 set ring_x1 [expr {$x_edge + 1.8}]
 set ring_y1 [expr {$cap_top + 3.0}]
 set ring_w 0.6
-tie p $ring_x0 $ring_x1 $ring_y0 [expr {$ring_y0 + $ring_w}]
-tie p $ring_x0 $ring_x1 [expr {$ring_y1 - $ring_w}] $ring_y1
-rect psd $ring_x0 $ring_y0 [expr {$ring_x0 + $ring_w}] $ring_y1
-rect psd [expr {$ring_x1 - $ring_w}] $ring_y0 $ring_x1 $ring_y1
-rect psc [expr {$ring_x0 + 0.22}] [expr {$ring_y0 + 0.07}] [expr {$ring_x0 + 0.38}] [expr {$ring_y1 - 0.07}]
-rect psc [expr {$ring_x1 - 0.38}] [expr {$ring_y0 + 0.07}] [expr {$ring_x1 - 0.22}] [expr {$ring_y1 - 0.07}]
-rect metal1 [expr {$ring_x0 + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x0 + $ring_w - 0.02}] [expr {$ring_y1 - 0.05}]
-rect metal1 [expr {$ring_x1 - $ring_w + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x1 - 0.02}] [expr {$ring_y1 - 0.05}]
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_w
 
 # Join the NMOS ties to the ring at the left
 foreach y [list $y_rail_n $y_strap_n] {
@@ -644,13 +580,5 @@ label_port ready metal3 [expr {$x_edge - 0.3}] $track_y(ready)
 # Write the layout
 puts "bias: writing GDS"
 puts [format "bias: cell size %.2f x %.2f um" [expr {$ring_x1 - $ring_x0}] [expr {$ring_y1 - $ring_y0}]]
-cd $out_dir
-writeall force
-set gds_path [file join $out_dir cartune_bias.gds]
-gds write $gds_path
-
-# Add the rhigh layers that Magic leaves out of its GDS
-puts "bias: marking rhigh resistors"
-puts [exec $env(PYTHON_EXE) [file join $layout_dir rhigh_marks.py] $gds_path]
-puts "bias: wrote $gds_path"
+write_layout bias $out_dir
 quit -noprompt

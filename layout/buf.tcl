@@ -1,14 +1,10 @@
 # cartune_buf layout
 
-set layout_dir [file dirname [file normalize [info script]]]
-set root [file dirname $layout_dir]
-set out_dir [file join $root build layout]
+# Load the shared drawing procs
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set layout_cell cartune_buf
 set mag_dir [file join $out_dir cartune_buf]
 file mkdir $mag_dir
-
-# Load the shared drawing procs
-source [file join $layout_dir draw.tcl]
-set layout_cell cartune_buf
 
 # Find a contact column
 proc column_x {device index} {
@@ -145,39 +141,11 @@ hbar metal2 [expr {[riser_x $m2n] - 0.15}] [expr {[column_x $m2p_en 0] + 0.15}] 
 puts "buf: placing feedback resistor"
 set segments 2
 set res_length 25.0
-set res_params [dict merge [sg13g2::rhigh_defaults] [dict create \
-    w 0.5 l [expr {$res_length / $segments}] nx $segments guard 0 bar 0 vias 0 doports 1]]
-catch {set res_params [sg13g2::rhigh_check $res_params]}
-set res_cell [magic::gencell_makecell sg13g2::rhigh {*}$res_params]
-load $res_cell
-select top cell
-lassign [box values] res_x0 res_y0 res_x1 res_y1
-set res_tops {}
-set res_bottoms {}
-for {set i 0} {$i < $segments} {incr i} {
-    findlabel R1_$i
-    lappend res_tops [lrange [box values] 0 1]
-    findlabel R2_$i
-    lappend res_bottoms [lrange [box values] 0 1]
-}
-load cartune_buf
+set resistor [resistor_cell rhigh 0.5 [expr {$res_length / $segments}] $segments]
+lassign [lrange $resistor 1 5] res_x0 res_y0 res_x1 res_y1 res_tops
 set res_x [expr {[riser_x $m1n] - 0.8 - 0.37 - $res_x1}]
 set res_y [expr {$n_bottom - $res_y0}]
-box values 0 0 0 0
-getcell $res_cell child 0 0 parent [snap $res_x] [snap $res_y]
-
-# Chain the segments, bottoms then tops in turn
-for {set k 0} {$k < $segments - 1} {incr k} {
-    if {$k % 2 == 0} {
-        set a [lindex $res_bottoms $k]
-        set b [lindex $res_bottoms [expr {$k + 1}]]
-    } else {
-        set a [lindex $res_tops $k]
-        set b [lindex $res_tops [expr {$k + 1}]]
-    }
-    set y [expr {$res_y + [lindex $a 1]}]
-    rect metal1 [expr {$res_x + [lindex $a 0] - 0.23}] [expr {$y - 0.08}] [expr {$res_x + [lindex $b 0] + 0.23}] [expr {$y + 0.08}]
-}
+chain_resistor $resistor $res_x $res_y
 set res_gate1_x [expr {$res_x + [lindex $res_tops 0 0]}]
 set res_stage1_x [expr {$res_x + [lindex $res_tops end 0]}]
 set res_end_y [expr {$res_y + [lindex $res_tops 0 1]}]
@@ -237,14 +205,7 @@ tie n [expr {$well_x0 + 0.3}] [expr {$well_x1 - 0.3}] $ntie_y0 $ntie_y1
 set ring_x0 $edge_x0
 set ring_x1 [expr {$well_x1 + 1.2}]
 set ring_y1 [expr {$well_y1 + 1.0 + $ring_w}]
-tie p $ring_x0 $ring_x1 $ring_y0 [expr {$ring_y0 + $vss_w}]
-tie p $ring_x0 $ring_x1 [expr {$ring_y1 - $ring_w}] $ring_y1
-rect psd $ring_x0 $ring_y0 [expr {$ring_x0 + $ring_w}] $ring_y1
-rect psd [expr {$ring_x1 - $ring_w}] $ring_y0 $ring_x1 $ring_y1
-rect psc [expr {$ring_x0 + 0.22}] [expr {$ring_y0 + 0.07}] [expr {$ring_x0 + 0.38}] [expr {$ring_y1 - 0.07}]
-rect psc [expr {$ring_x1 - 0.38}] [expr {$ring_y0 + 0.07}] [expr {$ring_x1 - 0.22}] [expr {$ring_y1 - 0.07}]
-rect metal1 [expr {$ring_x0 + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x0 + $ring_w - 0.02}] [expr {$ring_y1 - 0.05}]
-rect metal1 [expr {$ring_x1 - $ring_w + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x1 - 0.02}] [expr {$ring_y1 - 0.05}]
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_w $vss_w
 
 # Label the ports in SPICE order
 puts "buf: labelling ports"
@@ -260,13 +221,5 @@ lassign [box values] cell_x0 cell_y0 cell_x1 cell_y1
 puts [format "buf: cell size %.2f x %.2f um, from (%.2f, %.2f) to (%.2f, %.2f)" \
     [expr {$cell_x1 - $cell_x0}] [expr {$cell_y1 - $cell_y0}] $cell_x0 $cell_y0 $cell_x1 $cell_y1]
 puts [format "buf: devices from y %.2f, %.2f um above the ring's top edge" $ring_y0 [expr {$ring_y0 - $ring_top}]]
-cd $mag_dir
-writeall force
-set gds_path [file join $out_dir cartune_buf.gds]
-gds write $gds_path
-
-# Add the rhigh layers that Magic leaves out of its GDS
-puts "buf: marking rhigh resistor"
-puts [exec $env(PYTHON_EXE) [file join $layout_dir rhigh_marks.py] $gds_path]
-puts "buf: wrote $gds_path"
+write_layout buf $mag_dir
 quit -noprompt

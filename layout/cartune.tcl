@@ -1,9 +1,7 @@
 # cartune macro assembly
 
-set layout_dir [file dirname [file normalize [info script]]]
-set root [file dirname $layout_dir]
-set out_dir [file join $root build layout]
-source [file join $layout_dir draw.tcl]
+# Load the shared drawing procs
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Read the leaf layouts as drawn
 # Readonly keeps each leaf's GDS exactly, with the rhigh marks that Magic

@@ -1,9 +1,27 @@
 # Shared drawing procs for the cartune layout scripts
 
+# Find the tree and the output folder from this file
+set layout_dir [file dirname [file normalize [info script]]]
+set root [file dirname $layout_dir]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+
 # A script sets layout_cell to the cell it draws before it places devices,
 # because each kit device is generated in a cell of its own and the script
 # must load its own cell again afterwards.
 set layout_cell ""
+
+# Read a size list such as {w=5u l=1u ng=2} into a dict
+# A device without ng is one finger.
+proc size_dict {text} {
+    set result [dict create]
+    foreach item $text {
+        lassign [split $item =] key value
+        dict set result $key [string trimright $value u]
+    }
+    if {![dict exists $result ng]} {dict set result ng 1}
+    return $result
+}
 
 # Draw rectangles and bars in microns
 proc snap {value} {
@@ -70,6 +88,21 @@ proc tie {kind x1 x2 y1 y2} {
     rect metal1 [expr {$x1 + 0.02}] $y1 [expr {$x2 - 0.02}] $y2
 }
 
+# Close a p+ guard ring with a metal1 rail on every side
+# A wider bottom side can serve as the vss strap.
+proc guard_ring {x0 y0 x1 y1 width {bottom_width ""}} {
+    if {$bottom_width eq ""} {set bottom_width $width}
+    tie p $x0 $x1 $y0 [expr {$y0 + $bottom_width}]
+    tie p $x0 $x1 [expr {$y1 - $width}] $y1
+    rect psd $x0 $y0 [expr {$x0 + $width}] $y1
+    rect psd [expr {$x1 - $width}] $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.22}] [expr {$y0 + 0.07}] [expr {$x0 + 0.38}] [expr {$y1 - 0.07}]
+    rect psc [expr {$x1 - 0.38}] [expr {$y0 + 0.07}] [expr {$x1 - 0.22}] [expr {$y1 - 0.07}]
+    rect metal1 [expr {$x0 + 0.02}] [expr {$y0 + 0.05}] [expr {$x0 + $width - 0.02}] [expr {$y1 - 0.05}]
+    rect metal1 [expr {$x1 - $width + 0.02}] [expr {$y0 + 0.05}] [expr {$x1 - 0.02}] [expr {$y1 - 0.05}]
+}
+
+# Label a port at a point
 proc label_port {name layer x y} {
     global port_index
     incr port_index
@@ -165,3 +198,65 @@ proc columns_of {device parity} {
     return $result
 }
 
+# Generate a segmented resistor once per size
+# The cell comes back with its outline and the top and bottom contact of every
+# segment, in its own coordinates.
+proc resistor_cell {type w l segments} {
+    global resistor_cache
+    set key "$type $w $l $segments"
+    if {![info exists resistor_cache($key)]} {
+        set params [dict merge [sg13g2::${type}_defaults] [dict create \
+            w $w l $l nx $segments guard 0 bar 0 vias 0 doports 1]]
+        catch {set params [sg13g2::${type}_check $params]}
+        set cell [magic::gencell_makecell sg13g2::$type {*}$params]
+        load $cell
+        select top cell
+        lassign [box values] x0 y0 x1 y1
+        set tops {}
+        set bottoms {}
+        for {set i 0} {$i < $segments} {incr i} {
+            findlabel R1_$i
+            lappend tops [lrange [box values] 0 1]
+            findlabel R2_$i
+            lappend bottoms [lrange [box values] 0 1]
+        }
+        load $::layout_cell
+        set resistor_cache($key) [list $cell $x0 $y0 $x1 $y1 $tops $bottoms]
+    }
+    return $resistor_cache($key)
+}
+
+# Place a resistor cell at an origin and chain its segments
+proc chain_resistor {resistor origin_x origin_y} {
+    lassign $resistor cell x0 y0 x1 y1 tops bottoms
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $origin_x] [snap $origin_y]
+
+    # Link the segment ends, bottoms then tops in turn
+    for {set k 0} {$k < [llength $tops] - 1} {incr k} {
+        if {$k % 2 == 0} {
+            set a [lindex $bottoms $k]
+            set b [lindex $bottoms [expr {$k + 1}]]
+        } else {
+            set a [lindex $tops $k]
+            set b [lindex $tops [expr {$k + 1}]]
+        }
+        set y [expr {$origin_y + [lindex $a 1]}]
+        rect metal1 [expr {$origin_x + [lindex $a 0] - 0.23}] [expr {$y - 0.08}] \
+            [expr {$origin_x + [lindex $b 0] + 0.23}] [expr {$y + 0.08}]
+    }
+}
+
+# Write the cell's Magic files and its GDS
+# Magic leaves the rhigh layers out of its GDS, so rhigh_marks.py adds them to
+# the written file.
+proc write_layout {block mag_dir} {
+    global layout_cell layout_dir out_dir
+    cd $mag_dir
+    writeall force
+    set gds_path [file join $out_dir $layout_cell.gds]
+    gds write $gds_path
+    puts "$block: marking rhigh resistors"
+    puts [exec $::env(PYTHON_EXE) [file join $layout_dir rhigh_marks.py] $gds_path]
+    puts "$block: wrote $gds_path"
+}

@@ -1,31 +1,16 @@
 # cartune_ring layout
 
-set layout_dir [file dirname [file normalize [info script]]]
-set root [file dirname $layout_dir]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-source [file join $root xschem ring_sizes.tcl]
+# Load the shared drawing procs
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set layout_cell cartune_ring
 
 # Read sizes
-proc size_dict {text} {
-    set result [dict create]
-    foreach item $text {
-        lassign [split $item =] key value
-        dict set result $key [string trimright $value u]
-    }
-    if {![dict exists $result ng]} {dict set result ng 1}
-    return $result
-}
-
+source [file join $root xschem ring_sizes.tcl]
 foreach role [array names size] {
     set dev($role) [size_dict $size($role)]
 }
 set cap_size [size_dict $load_cap]
 set res_size [size_dict $load_res]
-
-# Load the shared drawing procs
-source [file join $layout_dir draw.tcl]
-set layout_cell cartune_ring
 
 # Start the cell
 puts "ring: loading sizes"
@@ -545,14 +530,7 @@ set ring_y0 [expr {$core_y0 - 1.2}]
 set ring_x1 [expr {$core_x1 + 1.2}]
 set ring_y1 [expr {$core_y1 + 1.2}]
 set ring_w 0.6
-tie p $ring_x0 $ring_x1 $ring_y0 [expr {$ring_y0 + $ring_w}]
-tie p $ring_x0 $ring_x1 [expr {$ring_y1 - $ring_w}] $ring_y1
-rect psd $ring_x0 $ring_y0 [expr {$ring_x0 + $ring_w}] $ring_y1
-rect psd [expr {$ring_x1 - $ring_w}] $ring_y0 $ring_x1 $ring_y1
-rect psc [expr {$ring_x0 + 0.22}] [expr {$ring_y0 + 0.07}] [expr {$ring_x0 + 0.38}] [expr {$ring_y1 - 0.07}]
-rect psc [expr {$ring_x1 - 0.38}] [expr {$ring_y0 + 0.07}] [expr {$ring_x1 - 0.22}] [expr {$ring_y1 - 0.07}]
-rect metal1 [expr {$ring_x0 + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x0 + $ring_w - 0.02}] [expr {$ring_y1 - 0.05}]
-rect metal1 [expr {$ring_x1 - $ring_w + 0.02}] [expr {$ring_y0 + 0.05}] [expr {$ring_x1 - 0.02}] [expr {$ring_y1 - 0.05}]
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_w
 
 # Drop the logic inputs and vct to the bottom edge on metal4
 set y_edge [expr {$ring_y0 + 0.1}]
@@ -588,13 +566,5 @@ label_port tap metal3 [expr {($left + $right) / 2.0}] $track_y(tap)
 # Write the layout
 puts "ring: writing GDS"
 puts [format "ring: cell size %.2f x %.2f um" [expr {$ring_x1 - $ring_x0}] [expr {$ring_y1 - $ring_y0}]]
-cd $out_dir
-writeall force
-set gds_path [file join $out_dir cartune_ring.gds]
-gds write $gds_path
-
-# Add the rhigh layers that Magic leaves out of its GDS
-puts "ring: marking rhigh resistors"
-puts [exec $env(PYTHON_EXE) [file join $layout_dir rhigh_marks.py] $gds_path]
-puts "ring: wrote $gds_path"
+write_layout ring $out_dir
 quit -noprompt
