@@ -35,21 +35,11 @@ end
 let i_bias_ua = 1e6 * i(vbias)[length(time) - 1]
 let v_rail = v(vrail)[length(time) - 1]
 
-* settling: the last entry of the copy into 2 % of its final value
-let i_final = i(vring)[length(time) - 1]
-let outside = abs(i(vring) - i_final) - 0.02 * abs(i_final)
-let t_entry = -1
-meas tran t_entry when outside=0 cross=LAST
-if t_entry > 0.2u
-  let t_settle_us = 1e6 * (t_entry - 0.2u)
-else
-  let t_settle_us = 999
-end
-meas tran i_peak max i(vring)
-let i_peak_ua = 1e6 * i_peak
+* the settling time comes from the written copy current (scripts/post.tcl)
+set wr_singlescale
+set wr_vecnames
+wrdata bias_copy_wave.txt i(vring)
 echo "i_copy_ua = $&i_copy_ua"
-echo "t_settle_us = $&t_settle_us"
-echo "i_peak_ua = $&i_peak_ua"
 echo "i_bias_ua = $&i_bias_ua"
 echo "v_rail = $&v_rail"
 .endc

@@ -11,6 +11,54 @@ proc column_x {device index} {
     return [lindex [dict get $device columns] $index]
 }
 
+# Read every device's size from the schematic, in microns
+# The schematic is the one place that holds the buffer's sizes, so the layout
+# takes w, l and ng from each symbol's attributes there.
+proc schematic_sizes {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set sizes [dict create]
+    foreach {block attributes} [regexp -all -inline {C \{[^\}]*\} [^\{]*\{([^\}]*)\}} $text] {
+        if {![regexp {name=(\S+)} $attributes -> name]} continue
+        set size [dict create]
+        foreach key {w l ng} {
+            if {![regexp "(?:^|\\s)$key=(\\S+)" $attributes -> value]} continue
+            if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} {
+                dict set size $key [expr {double($number)}]
+            } elseif {$key eq "ng"} {
+                dict set size $key $value
+            } else {
+                dict set size $key [expr {double($value) * 1e6}]
+            }
+        }
+        if {[dict size $size]} {dict set sizes $name $size}
+    }
+    return $sizes
+}
+
+# Size of one device, which must be drawn as the one finger the layout places
+proc device_size {name key} {
+    global sizes
+    if {![dict exists $sizes $name $key]} {
+        error "buf: the schematic gives $name no $key"
+    }
+    if {[dict exists $sizes $name ng] && [dict get $sizes $name ng] != 1} {
+        error "buf: $name has ng=[dict get $sizes $name ng], but the layout draws one finger"
+    }
+    return [dict get $sizes $name $key]
+}
+
+# Read sizes
+set sizes [schematic_sizes [file join $root xschem cartune_buf.sch]]
+source [file join $root xschem ring_sizes.tcl]
+set ring_cap [size_dict $load_cap]
+foreach key {w l} {
+    if {abs([device_size Ccouple $key] - [dict get $ring_cap $key]) > 1e-6} {
+        error "buf: Ccouple must match the ring's load capacitor, which the stage 1 slot is drawn for"
+    }
+}
+
 # Start the cell
 puts "buf: starting cartune_buf"
 catch {cellname delete cartune_buf}
@@ -32,7 +80,8 @@ set ring_top 44.15
 # Same generator parameters as the ring's load capacitors, so that node 1
 # carries the same top-plate contact and bridge as the other four nodes.
 puts "buf: placing coupling capacitor at $slot_x $slot_y"
-set cap_params [dict merge [sg13g2::cap_cmim_defaults] [dict create w 5 l 5 doports 1 ccov +40]]
+set cap_params [dict merge [sg13g2::cap_cmim_defaults] [dict create \
+    w [device_size Ccouple w] l [device_size Ccouple l] doports 1 ccov +40]]
 catch {set cap_params [sg13g2::cap_cmim_check $cap_params]}
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim {*}$cap_params]
 load cartune_buf
@@ -66,24 +115,31 @@ set gate_strip_x $slot_x
 
 # Place the devices
 puts "buf: placing devices"
-proc n_device {x w} {
+# The columns are drawn on a 0.13 um channel's pitch
+proc n_device {x name} {
     global n_top
-    return [mos nmos [expr {$x - 0.405}] [expr {$n_top - $w}] $w 0.13 1 top]
+    set w [device_size $name w]
+    set l [device_size $name l]
+    if {abs($l - 0.13) > 1e-6} {error "buf: $name is $l um long, the columns are drawn for 0.13 um"}
+    return [mos nmos [expr {$x - 0.405}] [expr {$n_top - $w}] $w $l 1 top]
 }
-proc p_device {x w} {
+proc p_device {x name} {
     global p_bottom
-    return [mos pmos [expr {$x - 0.405}] $p_bottom $w 0.13 1 bottom]
+    set w [device_size $name w]
+    set l [device_size $name l]
+    if {abs($l - 0.13) > 1e-6} {error "buf: $name is $l um long, the columns are drawn for 0.13 um"}
+    return [mos pmos [expr {$x - 0.405}] $p_bottom $w $l 1 bottom]
 }
-set m1n [n_device $x1 1.0]
-set m1p [p_device $x1 2.0]
-set m1n_en [n_device $x2 4.0]
-set mpull [p_device $x2 0.3]
-set m2n [n_device $x3 0.6]
-set m2p [p_device $x3 4.0]
-set m2n_en [n_device $x4 0.6]
-set m2p_en [p_device $x4 0.3]
-set m3n [n_device $x5 0.8]
-set m3p [p_device $x5 5.0]
+set m1n [n_device $x1 M1n]
+set m1p [p_device $x1 M1p]
+set m1n_en [n_device $x2 M1n_en]
+set mpull [p_device $x2 Mpull]
+set m2n [n_device $x3 M2n]
+set m2p [p_device $x3 M2p]
+set m2n_en [n_device $x4 M2n_en]
+set m2p_en [p_device $x4 M2p_en]
+set m3n [n_device $x5 M3n]
+set m3p [p_device $x5 M3p]
 
 # Tie sources to the rails
 set vss_top [expr {$ring_y0 + $vss_w - 0.1}]
@@ -136,12 +192,12 @@ vias [column_x $m2p 0] $small_via_y 1 2
 hbar metal2 [expr {[riser_x $m2n] - 0.15}] [expr {[column_x $m2p_en 0] + 0.15}] $small_via_y 0.3
 
 # Place the feedback resistor left of the devices
-# Two 12.5 um segments in series make the schematic's 25 um, and both ends come out
-# at the top.
+# Two equal segments in series make the schematic's length, and both ends
+# come out at the top.
 puts "buf: placing feedback resistor"
 set segments 2
-set res_length 25.0
-set resistor [resistor_cell rhigh 0.5 [expr {$res_length / $segments}] $segments]
+set res_length [device_size Rfeedback l]
+set resistor [resistor_cell rhigh [device_size Rfeedback w] [expr {$res_length / $segments}] $segments]
 lassign [lrange $resistor 1 5] res_x0 res_y0 res_x1 res_y1 res_tops
 set res_x [expr {[riser_x $m1n] - 0.8 - 0.37 - $res_x1}]
 set res_y [expr {$n_bottom - $res_y0}]

@@ -98,13 +98,8 @@ proc pin {name layer x1 y1 x2 y2 {use signal}} {
         [snap [expr {$x2 + $offset_x}]] [snap [expr {$y2 + $offset_y}]]
     label $name c $layer
     port make $port_index
-    if {$use eq "signal"} {
-        port class inout
-        port use signal
-    } else {
-        port class inout
-        port use $use
-    }
+    port class inout
+    port use $use
 }
 
 # Stack TopVia1 and TopVia2 onto TopMetal2

@@ -4,12 +4,13 @@ namespace eval ::cartune {
     namespace export *
 }
 
-# Whole text of a file
-proc ::cartune::read_file {path} {
-    if {![file readable $path]} {
+# Whole text of a file, bytes as they are with binary translation
+proc ::cartune::read_file {path {translation auto}} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "$path: missing or unreadable"
     }
     set handle [open $path r]
+    fconfigure $handle -translation $translation
     set text [read $handle]
     close $handle
     return $text
@@ -292,25 +293,45 @@ proc ::cartune::full_swing_time {times values supply start {longest Inf}} {
     return [expr {[lindex $edges $first] - $start}]
 }
 
+# Time after start from which every sample stays within a share of a reference
+# A sample outside the band starts the search again, so an overshoot that
+# leaves and re-enters the band counts from its last entry.
+proc ::cartune::settle_after {times values reference tolerance start} {
+    if {[llength $times] != [llength $values]} {
+        error "settle: [llength $times] times against [llength $values] values"
+    }
+    if {$reference == 0} {
+        error "settle: a reference of zero has no share"
+    }
+    set settled ""
+    foreach t $times value $values {
+        if {$t < $start} continue
+        if {abs(($value - $reference) / $reference) > $tolerance} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $t
+        }
+    }
+    if {$settled eq ""} {
+        error "settle: the last sample is not within [expr {100 * $tolerance}] % of the reference"
+    }
+    return [expr {$settled - $start}]
+}
+
 # Time after start when the periods enter and stay within a share of a reference
 proc ::cartune::settle_time {edgeTimes reference tolerance start} {
     set edges [after_time $edgeTimes $start]
     if {[llength $edges] < 3} {
         error "settle: only [llength $edges] edges after $start s"
     }
-    set settled ""
+    set periods {}
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        set error [expr {abs(($b - $a) - $reference) / $reference}]
-        if {$error > $tolerance} {
-            set settled ""
-        } elseif {$settled eq ""} {
-            set settled $a
-        }
+        lappend periods [expr {$b - $a}]
     }
-    if {$settled eq ""} {
+    if {[catch {settle_after [lrange $edges 0 end-1] $periods $reference $tolerance $start} settled]} {
         error "settle: the last period is not within [expr {100 * $tolerance}] % of the reference"
     }
-    return [expr {$settled - $start}]
+    return $settled
 }
 
 # Smallest and largest of a list of figures

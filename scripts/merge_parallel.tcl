@@ -1,26 +1,9 @@
 # Parallel MOS fingers merged
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval ::cartune::merge {
     variable models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
-}
-
-# Whole text of a file, bytes as they are
-proc ::cartune::merge::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: missing or unreadable"
-    }
-    set handle [open $path r]
-    fconfigure $handle -translation binary
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc ::cartune::merge::write_text {path text} {
-    set handle [open $path w]
-    fconfigure $handle -translation binary
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Group physical lines into records, each a first line and its '+' lines
@@ -253,11 +236,11 @@ proc ::cartune::merge::main {arguments} {
         error "usage: tclsh scripts/merge_parallel.tcl IN OUT"
     }
     lassign $arguments input output
-    lassign [merge_text [read_text $input] $input] text devicesIn devicesOut
+    lassign [merge_text [::cartune::read_file $input binary] $input] text devicesIn devicesOut
 
     # write through a scratch file so that a failure leaves no output
     set scratch $output.new
-    write_text $scratch $text
+    ::cartune::write_file $scratch $text binary
     file rename -force $scratch $output
     puts "merge_parallel: $input: $devicesIn MOS devices in, $devicesOut out, written to $output"
 }

@@ -95,6 +95,27 @@ proc post_startup {} {
     }
 }
 
+# Settling of the bias's copy of the ring source, from enable
+# The copy's final value is its value at the end of the run, and a copy that
+# has not stayed within 2 % of it since enable fails with 999.
+proc post_bias_copy {} {
+    set table [::cartune::read_table [file join [folder] bias_copy_wave.txt]]
+    set times [::cartune::column $table time]
+    set copy [::cartune::column $table i(vring)]
+    set enable 0.2e-6
+    set final [lindex $copy end]
+    if {$final <= 0} {
+        puts "post bias_copy: the copy ends at $final A, so t_settle_us is 999"
+        report t_settle_us 999
+    } elseif {[catch {::cartune::settle_after $times $copy $final 0.02 $enable} settle]} {
+        puts "post bias_copy: $settle, so t_settle_us is 999"
+        report t_settle_us 999
+    } else {
+        report t_settle_us [expr {$settle / 1e-6}]
+    }
+    report i_peak_ua [expr {1e6 * [::tcl::mathfunc::max {*}$copy]}]
+}
+
 # The short start-up deck writes the same waves
 proc post_startup_short {} {
     post_startup

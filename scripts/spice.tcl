@@ -63,8 +63,9 @@ proc ::cartune::header {process temp vdd passive} {
 }
 
 # Write a file in one go
-proc ::cartune::write_file {path text} {
+proc ::cartune::write_file {path text {translation auto}} {
     set handle [open $path w]
+    fconfigure $handle -translation $translation
     puts -nonewline $handle $text
     close $handle
 }

@@ -170,6 +170,33 @@ test settle-period "periods settle 2 % after the third edge" -body {
     format %.2f [expr {[::cartune::settle_time $edges 2e-9 0.02 0.0] * 1e9}]
 } -result 5.50
 
+test settle-samples "a copy that overshoots counts from its last entry into the band" -body {
+    set times {0 1 2 3 4 5 6}
+    set values {0 0.5 0.99 1.05 0.995 1.0 1.0}
+    ::cartune::settle_after $times $values 1.0 0.02 1
+} -result 3
+
+test settle-samples-start "samples before the start are left out" -body {
+    ::cartune::settle_after {0 1 2 3} {1.0 0.5 1.0 1.0} 1.0 0.02 2
+} -result 0
+
+test settle-samples-negative "a negative reference gives the same share" -body {
+    ::cartune::settle_after {0 1 2 3} {-0.5 -0.97 -1.01 -1.0} -1.0 0.02 0
+} -result 2
+
+test settle-samples-order "the first time inside the band after the last time outside it" -body {
+    list [::cartune::settle_after {0 1 2 3} {1.1 1.0 1.0 1.0} 1.0 0.02 0] \
+        [::cartune::settle_after {0 1 2 3} {1.0 1.0 1.1 1.0} 1.0 0.02 0]
+} -result {1 3}
+
+test settle-samples-never "a copy outside the band at the end fails" -body {
+    ::cartune::settle_after {0 1 2} {1.0 1.0 0.9} 1.0 0.02 0
+} -returnCodes error -match glob -result {settle: the last sample*}
+
+test settle-samples-ragged "times and values of unequal length fail" -body {
+    ::cartune::settle_after {0 1 2} {1.0 1.0} 1.0 0.02 0
+} -returnCodes error -match glob -result {settle: 3 times*}
+
 test settle-never "a period that drifts at the end fails" -body {
     ::cartune::settle_time {0 2e-9 4e-9 6e-9 8.2e-9} 2e-9 0.02 0.0
 } -returnCodes error -match glob -result {settle: the last period*}

@@ -146,9 +146,9 @@ test merge-twice "a parameter given twice fails" -body {
 test merge-fixture "a hand-written extraction gives its expected netlist" -body {
     set output [file join $scratch merge_magic.spice]
     set result [run [file join $cases merge_magic.spice] $output]
-    set expected [::cartune::merge::read_text [file join $cases merge_magic.expected.spice]]
+    set expected [::cartune::read_file [file join $cases merge_magic.expected.spice] binary]
     list [lindex $result 0] [regexp {: 10 MOS devices in, 5 out,} [lindex $result 1]] \
-        [expr {[::cartune::merge::read_text $output] eq $expected}]
+        [expr {[::cartune::read_file $output binary] eq $expected}]
 } -result {0 1 1}
 
 test merge-fixture-garbled "a garbled extraction fails and writes nothing" -body {

@@ -28,8 +28,9 @@ current.
 ## Pins
 
 Every pin lies on the macro's bottom edge except `clk_out`, which leaves on
-the right edge. Places are the pin shapes of build/layout/cartune.lef, in um
-from the macro's lower-left corner (the macro is 453.52 um by 226.38 um).
+the right edge. Places are the pin shapes of build/layout/cartune.lef as
+`make lef` writes it at commit 4f3ff5e, in um from the macro's lower-left
+corner (the macro is 453.52 um by 226.38 um).
 
 | Pin | Direction | Range | Layer | Place (x, y) | Function |
 |---|---|---|---|---|---|
@@ -163,7 +164,7 @@ agree within 1.08 fF. In the ring alone, tap carries 14.28 fF and n5
 
 `make layout` also prints the margins of kit rules that the project measures
 with its own script (`layout/rules.tcl`). The figures below come from that
-script run by hand on the GDS of commit 6e3719c. They gate nothing, because
+script run by hand on the GDS of commit 4f3ff5e. They gate nothing, because
 signoff's DRC judges the rules. A margin of zero means that the layout sits
 exactly on the rule.
 
@@ -258,7 +259,7 @@ included by the model. `make model` writes it from the tt tables of a signoff
 run, and its first line names that run. The fit sets C0 to 1, so K is the
 frequency of band 0 above the knee, and it searches the knee in 10 mV steps
 for the smallest largest residual. On the committed run every table point is
-met within 0.26 %, and the file lists each point against the fit.
+met within 0.29 %, and the file lists each point against the fit.
 
 | Parameter | Meaning |
 |---|---|

@@ -12,8 +12,9 @@ standard-cell inputs. The whole macro is drawn and measures 453.52 um by
 
 ## Pins
 
-Places are the pin shapes of the abstract (build/layout/cartune.lef), in um
-from the macro's lower-left corner.
+Places are the pin shapes of the abstract (build/layout/cartune.lef as
+`make lef` writes it at commit 4f3ff5e), in um from the macro's lower-left
+corner.
 
 | Pin | Direction | Level | Layer | Place (x, y) | Function |
 |---|---|---|---|---|---|

@@ -34,3 +34,13 @@ star point, so its whole supply current flows in that line, and the diode's
 source would sit about 1 mV below the ring source's tie. The line is now 2 um
 wide, with seven Via3 cuts along the pin's track and sixteen on the bus,
 about 2.6 Ohm in all (see the note on the ring's vdd feed for the drop).
+
+## A Magic script error that left the old GDS in place
+
+When the ring's release output was added to the bias table, layout/bias.tcl
+stopped with a Tcl error (the new net had no channel track), but Magic still
+exited with success. `make` then found the previous build/layout/cartune_bias.gds,
+so the macro was assembled from a stale bias, and only LVS noticed the
+missing `ready` label. The draw rule in the Makefile now deletes the target
+before Magic runs and fails when the log holds a line that starts with
+`Error`, so a script error can no longer pass with an old layout.
