@@ -26,8 +26,8 @@ MACRO_NETLIST := build/netlist/cartune_macro.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONDITIONS = $(CORNER) $(TEMP) $(VDD) "$(PASSIVES)" $(VCT) $(BAND)
 
-.PHONY: all netlist sim op500 startup startup_short bias_start ring_osc buf_drive tune pnoise \
-	test unit signoff gds merged layout pex lef model plots clean
+.PHONY: all netlist sim op500 startup startup_short bias_start ring_osc buf_drive tune ripple pnoise \
+	coverage test unit signoff gds merged layout pex lef model plots ripple_plot clean
 
 all: netlist
 
@@ -57,6 +57,20 @@ tune:
 	@$(SIMULATE) check table $(CONDITIONS)
 	@$(MAKE) --no-print-directory netlist
 	@$(SIMULATE) table $(CONDITIONS)
+
+ripple:
+	@$(SIMULATE) check ripple_sweep $(CONDITIONS)
+	@$(MAKE) --no-print-directory netlist
+	@$(SIMULATE) ripple_sweep $(CONDITIONS)
+
+# Reach of the bands: the 500 MHz search over ten mismatch samples at the slow
+# and fast corners, on the drawn leaves
+COVERAGE_OUT ?= build/coverage
+
+coverage: netlist gds merged
+	signoff sim signoff/cartune.toml op500 --corner ss_cold,ff_hot --samples 10 --out $(COVERAGE_OUT) > $(COVERAGE_OUT).log 2>&1 \
+		|| { tail -n 20 $(COVERAGE_OUT).log; exit 1; }
+	@tclsh scripts/coverage.tcl $(COVERAGE_OUT)/spec
 
 # Measurement tests, then the sign-off run
 test: unit signoff
@@ -155,6 +169,13 @@ pex: netlist gds $(if $(wildcard layout/lef.tcl),lef)
 # Datasheet plots from the tables of a finished signoff run
 plots:
 	tclsh doc/plots.tcl $(RUN) "$(RUN_NAME)"
+
+# Ripple plot from make ripple's tables at tt and at ss_cold_bcs
+RIPPLE_TABLES ?= build/ripple/ripple_tt_typ_27C_1.2V.csv build/ripple/ripple_ss_bcs_-40C_1.08V.csv
+RIPPLE_RUN ?= make ripple
+
+ripple_plot:
+	tclsh doc/ripple_plot.tcl $(RIPPLE_TABLES) "$(RIPPLE_RUN)"
 
 # Model parameters fitted to the tt tables of a signoff run
 model:

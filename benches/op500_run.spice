@@ -1,9 +1,10 @@
 * cartune search for 500 MHz and supply pushing, shared by the search decks
 
 .param vct_set=0.3 band=3
+.param ripple_amp=0 ripple_freq=5e6
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
 
-vmacro vdd_macro 0 {vdd}
+vmacro vdd_macro 0 sin({vdd} {ripple_amp} {ripple_freq})
 vcells vdd_cells 0 {vdd}
 ven en_src 0 {vdd}
 vband0 band0_src 0 {vdd*bit0}

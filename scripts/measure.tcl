@@ -789,3 +789,131 @@ proc ::cartune::pn_from_edges {edges offset {span 2.0}} {
     set convert [expr {0.5 * pow(2.0 * $pi * $carrier, 2) / pow(2.0 * sin($pi * $offset / $carrier), 2)}]
     return [dbc [expr {$convert * $density}]]
 }
+
+# Solve a square linear system by elimination with partial pivoting
+proc ::cartune::solve {matrix vector} {
+    set size [llength $vector]
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {set scale [expr {max($scale, abs($value))}]}
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $scale} {
+            error "solve: the system is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Frequency deviation at a supply ripple from rising-edge times
+#
+# Each period's frequency sits at its midpoint and is fitted to
+# a + b t + c sin(w t) + d cos(w t), so a slow drift is not read as
+# deviation. Give the times on the ripple source's own clock, whose sine
+# starts at t = 0, because the phase is taken against that sine (0 degrees
+# when the frequency rises with the supply, 180 when it falls). The dict
+# returned holds mean, deviation (peak) and residual (rms) in Hz, drift in
+# Hz/s and phase in degrees.
+proc ::cartune::ripple_fit {edges rippleFrequency} {
+    if {![string is double -strict $rippleFrequency] || $rippleFrequency <= 0} {
+        error "ripple fit: '$rippleFrequency' is not a ripple frequency"
+    }
+    foreach t $edges {
+        if {![string is double -strict $t]} {
+            error "ripple fit: '$t' is not an edge time"
+        }
+    }
+    if {[llength $edges] < 6} {
+        error "ripple fit: only [llength $edges] edges"
+    }
+
+    # take each period's frequency at its midpoint
+    set midpoints {}
+    set frequencies {}
+    set index 0
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        incr index
+        if {$b <= $a} {
+            error "ripple fit: edge $index at $b s does not come after $a s"
+        }
+        lappend midpoints [expr {0.5 * ($a + $b)}]
+        lappend frequencies [expr {1.0 / ($b - $a)}]
+    }
+    set first [lindex $edges 0]
+    set window [expr {[lindex $edges end] - $first}]
+    if {$window * $rippleFrequency < 1.0} {
+        error [format "ripple fit: %d edges span %.4g s, less than one ripple period of %.4g s" \
+            [llength $edges] $window [expr {1.0 / $rippleFrequency}]]
+    }
+    set mean [expr {([llength $edges] - 1) / $window}]
+    if {$rippleFrequency > 0.25 * $mean} {
+        error "ripple fit: a ripple at $rippleFrequency Hz is too fast for a clock at $mean Hz"
+    }
+
+    # build the normal equations on a time scaled to the window
+    set center [expr {$first + 0.5 * $window}]
+    set half [expr {0.5 * $window}]
+    set omega [expr {2.0 * acos(-1) * $rippleFrequency}]
+    set matrix [lrepeat 4 [lrepeat 4 0.0]]
+    set vector [lrepeat 4 0.0]
+    foreach t $midpoints f $frequencies {
+        set basis [list 1.0 [expr {($t - $center) / $half}] [expr {sin($omega * $t)}] [expr {cos($omega * $t)}]]
+        for {set i 0} {$i < 4} {incr i} {
+            set x [lindex $basis $i]
+            lset vector $i [expr {[lindex $vector $i] + $x * ($f - $mean)}]
+            for {set j 0} {$j < 4} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $x * [lindex $basis $j]}]
+            }
+        }
+    }
+    lassign [solve $matrix $vector] offset slope sine cosine
+
+    # sum the residual of the fit
+    set squares 0.0
+    foreach t $midpoints f $frequencies {
+        set model [expr {$mean + $offset + $slope * ($t - $center) / $half
+            + $sine * sin($omega * $t) + $cosine * cos($omega * $t)}]
+        set squares [expr {$squares + ($f - $model) ** 2}]
+    }
+
+    # undo the averaging of the sine over one clock period
+    set angle [expr {acos(-1) * $rippleFrequency / $mean}]
+    set deviation [expr {hypot($sine, $cosine) * $angle / sin($angle)}]
+
+    # a phase of exactly -180 degrees reads as 180
+    set phase [expr {atan2($cosine, $sine) * 180.0 / acos(-1)}]
+    if {$phase <= -180.0} {
+        set phase [expr {$phase + 360.0}]
+    }
+    return [dict create mean $mean deviation $deviation phase $phase \
+        drift [expr {$slope / $half}] residual [expr {sqrt($squares / [llength $frequencies])}]]
+}

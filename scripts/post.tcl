@@ -116,6 +116,39 @@ proc post_bias_copy {} {
     report i_peak_ua [expr {1e6 * [::tcl::mathfunc::max {*}$copy]}]
 }
 
+# Frequency deviation from the supply ripple, after the settling time
+proc post_ripple {} {
+    set setup [::cartune::read_table [file join [folder] ripple_setup.txt]]
+    foreach name {ripple_amp ripple_freq settle} {
+        set values [::cartune::column $setup $name]
+        if {[llength $values] != 1} {
+            error "ripple_setup.txt holds [llength $values] values of $name, not one"
+        }
+        set $name [lindex $values 0]
+    }
+    if {$ripple_amp <= 0 || $ripple_freq <= 0} {
+        error "the deck applied no ripple (amplitude $ripple_amp V at $ripple_freq Hz)"
+    }
+
+    # fit the rising edges at half the supply
+    set table [::cartune::read_table [file join [folder] ripple_wave.txt]]
+    set times [::cartune::column $table time]
+    set clock [::cartune::column $table v(clk_out)]
+    set edges [::cartune::after_time [::cartune::crossings $times $clock [expr {0.5 * [supply]}] rise] $settle]
+    set fit [::cartune::ripple_fit $edges $ripple_freq]
+
+    set mean [dict get $fit mean]
+    set deviation [dict get $fit deviation]
+    set window [expr {[lindex $edges end] - [lindex $edges 0]}]
+    puts [format "post ripple: %d edges over %.4g us, drift %.4g kHz across them, residual %.4g kHz rms" \
+        [llength $edges] [expr {$window / 1e-6}] [expr {[dict get $fit drift] * $window / 1e3}] \
+        [expr {[dict get $fit residual] / 1e3}]]
+    report f0_mhz [expr {$mean / 1e6}]
+    report dev_khz [expr {$deviation / 1e3}]
+    report ripple_pct_per_v [expr {100.0 * $deviation / $mean / $ripple_amp}]
+    report ripple_phase_deg [dict get $fit phase]
+}
+
 # The short start-up deck writes the same waves
 proc post_startup_short {} {
     post_startup

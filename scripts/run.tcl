@@ -4,9 +4,11 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 set usage "usage: tclsh scripts/run.tcl BENCH CORNER TEMP VDD PASSIVES VCT BAND"
-set decks {sim op500 startup startup_short bias_start ring_osc buf_drive}
-set commands {tune {scripts/tune.tcl} table {scripts/tune.tcl table} pnoise {scripts/pnoise.tcl}}
-set posts {sim startup startup_short}
+set decks {sim op500 ripple startup startup_short bias_start ring_osc buf_drive}
+set commands {tune {scripts/tune.tcl} table {scripts/tune.tcl table} pnoise {scripts/pnoise.tcl}
+    ripple_sweep {scripts/ripple.tcl}}
+set posts {sim ripple startup startup_short}
+set tables {table tune ripple_sweep ripple}
 
 proc fail {message} {
     puts stderr "cartune: $message"
@@ -94,12 +96,12 @@ if {[dict exists $commands $bench]} {
         exit 1
     }
 
-    # keep the tuning table where the user looks for it
-    if {$bench eq "table"} {
-        set tables [file join $root build tune]
-        file mkdir $tables
-        set target [file join $tables "tune_${process}_${passive}_${temp}C_${vdd}V.csv"]
-        file copy -force [file join $folder tune.csv] $target
+    # keep the table where the user looks for it
+    if {[dict exists $tables $bench]} {
+        set name [dict get $tables $bench]
+        set target [file join $root build $name "${name}_${process}_${passive}_${temp}C_${vdd}V.csv"]
+        file mkdir [file dirname $target]
+        file copy -force [file join $folder $name.csv] $target
         puts "cartune: table written to $target"
     }
     exit 0

@@ -200,7 +200,7 @@ proc ::cartune::point_frequency {wave vdd} {
     return [frequency [column $wave time] [column $wave v(clk_out)] [expr {0.5 * $vdd}] 15e-9]
 }
 
-# Run decks as separate ngspice processes, a few at a time
+# Run decks as separate ngspice processes, a few at a time, each in the folder that holds it
 proc ::cartune::run_all {folder decks {jobs 2} {progress {}}} {
     set pending $decks
     set running {}
@@ -211,7 +211,7 @@ proc ::cartune::run_all {folder decks {jobs 2} {progress {}}} {
             set pending [lrange $pending 1 end]
             set stem [file rootname $deck]
             file delete -force $stem.rc
-            set process [exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='[init_folder $folder]' ngspice -b '$deck' > '$stem.log' 2>&1; echo \$? > '$stem.rc'" &]
+            set process [exec sh -c "cd '[file dirname $deck]' && SPICE_USERINIT_DIR='[init_folder $folder]' ngspice -b '$deck' > '$stem.log' 2>&1; echo \$? > '$stem.rc'" &]
             lappend running $deck $process
         }
         after 200

@@ -511,4 +511,128 @@ test pn-edges-garbled "a word among the edge times fails" -body {
     ::cartune::pn_from_edges $edges 1e6
 } -returnCodes error -result {pn from edges: '2.0e-9x' is not an edge time}
 
+# Rising edges of a clock at f0 + slope t + deviation sin(2 pi fr t + phase)
+#
+# Edge k lies where the phase integral reaches a whole cycle, found by
+# Newton steps, so the edges do not come from the fitted form itself.
+proc fm_edges {start stop f0 deviation rippleFrequency {slope 0.0} {phase 0.0}} {
+    set omega [expr {2.0 * acos(-1) * $rippleFrequency}]
+    set cycles [apply {{t f0 deviation omega slope phase} {
+        expr {$f0 * $t + 0.5 * $slope * $t * $t + $deviation / $omega * (cos($phase) - cos($omega * $t + $phase))}
+    }} $start $f0 $deviation $omega $slope $phase]
+    set k [expr {ceil($cycles)}]
+    set t $start
+    set edges {}
+    while {1} {
+        for {set step 0} {$step < 20} {incr step} {
+            set cycles [expr {$f0 * $t + 0.5 * $slope * $t * $t + $deviation / $omega * (cos($phase) - cos($omega * $t + $phase))}]
+            set frequency [expr {$f0 + $slope * $t + $deviation * sin($omega * $t + $phase)}]
+            set change [expr {($k - $cycles) / $frequency}]
+            set t [expr {$t + $change}]
+            if {abs($change) < 1e-20} break
+        }
+        if {$t > $stop} break
+        lappend edges $t
+        set k [expr {$k + 1.0}]
+    }
+    return $edges
+}
+
+# Distance between two angles in degrees, across the wrap
+proc angle_apart {a b} {
+    set difference [expr {fmod($a - $b, 360.0)}]
+    expr {abs($difference > 180.0 ? $difference - 360.0 : ($difference < -180.0 ? $difference + 360.0 : $difference))}
+}
+
+test ripple-known "100 kHz at 5 MHz on 500 MHz reads 100 kHz in phase" -body {
+    set fit [::cartune::ripple_fit [fm_edges 20e-9 620e-9 500e6 100e3 5e6] 5e6]
+    puts [format "ripple-known: %.3f kHz at %.3f degrees" [expr {[dict get $fit deviation] / 1e3}] [dict get $fit phase]]
+    list [expr {abs([dict get $fit deviation] / 100e3 - 1.0) < 0.01}] [expr {[angle_apart [dict get $fit phase] 0.0] < 1.0}] \
+        [format %.3f [expr {[dict get $fit mean] / 1e6}]]
+} -result {1 1 500.000}
+
+test ripple-falling "a frequency that falls with the supply reads 180 degrees" -body {
+    set fit [::cartune::ripple_fit [fm_edges 20e-9 620e-9 500e6 -100e3 5e6] 5e6]
+    list [expr {abs([dict get $fit deviation] / 100e3 - 1.0) < 0.01}] [expr {[angle_apart [dict get $fit phase] 180.0] < 1.0}]
+} -result {1 1}
+
+test ripple-lagging "a deviation a quarter period late reads -90 degrees" -body {
+    set fit [::cartune::ripple_fit [fm_edges 20e-9 620e-9 500e6 100e3 5e6 0.0 [expr {-0.5 * $pi}]] 5e6]
+    expr {[angle_apart [dict get $fit phase] -90.0] < 1.0}
+} -result 1
+
+test ripple-drift "a 0.5 MHz drift over the window is not read as deviation" -body {
+    set slope [expr {0.5e6 / 600e-9}]
+    set fit [::cartune::ripple_fit [fm_edges 20e-9 620e-9 500e6 100e3 5e6 $slope] 5e6]
+    puts [format "ripple-drift: %.3f kHz, drift %.1f kHz over 600 ns" \
+        [expr {[dict get $fit deviation] / 1e3}] [expr {[dict get $fit drift] * 600e-9 / 1e3}]]
+    list [expr {abs([dict get $fit deviation] / 100e3 - 1.0) < 0.01}] [expr {[angle_apart [dict get $fit phase] 0.0] < 1.0}] \
+        [expr {abs([dict get $fit drift] / $slope - 1.0) < 0.01}]
+} -result {1 1 1}
+
+test ripple-drift-only "a drift without ripple reads under 1 kHz of deviation" -body {
+    set fit [::cartune::ripple_fit [fm_edges 20e-9 620e-9 500e6 0.0 5e6 [expr {0.5e6 / 600e-9}]] 5e6]
+    puts [format "ripple-drift-only: %.4f kHz" [expr {[dict get $fit deviation] / 1e3}]]
+    expr {[dict get $fit deviation] < 1e3}
+} -result 1
+
+test ripple-few "edges over less than one ripple period fail" -body {
+    ::cartune::ripple_fit [fm_edges 20e-9 150e-9 500e6 100e3 5e6] 5e6
+} -returnCodes error -match glob -result {ripple fit: * edges span *less than one ripple period*}
+
+test ripple-garbled "a word among the edge times fails" -body {
+    set edges [fm_edges 20e-9 620e-9 500e6 100e3 5e6]
+    lset edges 40 2.0e-8x
+    ::cartune::ripple_fit $edges 5e6
+} -returnCodes error -result {ripple fit: '2.0e-8x' is not an edge time}
+
+test ripple-order "edge times that do not increase fail" -body {
+    set edges [fm_edges 20e-9 620e-9 500e6 100e3 5e6]
+    lset edges 40 [lindex $edges 39]
+    ::cartune::ripple_fit $edges 5e6
+} -returnCodes error -match glob -result {ripple fit: edge 40 at * does not come after*}
+
+test ripple-missing "no edges or no ripple frequency fail" -body {
+    list [catch {::cartune::ripple_fit {} 5e6} first] $first \
+        [catch {::cartune::ripple_fit [fm_edges 20e-9 620e-9 500e6 100e3 5e6] {}} second] $second
+} -result {1 {ripple fit: only 0 edges} 1 {ripple fit: '' is not a ripple frequency}}
+
+# Clock wave through given rising edges, high for half of each period
+proc edge_wave {edges path} {
+    set lines [list "time v(clk_out)" "0 0"]
+    foreach rise [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set fall [expr {0.5 * ($rise + $next)}]
+        foreach {t v} [list [expr {$rise - 10e-12}] 0 [expr {$rise + 10e-12}] 1.2 \
+                [expr {$fall - 10e-12}] 1.2 [expr {$fall + 10e-12}] 0] {
+            lappend lines [format "%.12e %g" $t $v]
+        }
+    }
+    makeFile [join $lines \n] [file tail $path] [file dirname $path]
+}
+
+# Run the ripple post-processing on a folder
+proc post_ripple_in {folder} {
+    set post [file join [file dirname [file normalize [info script]]] .. scripts post.tcl]
+    exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh $post ripple 2>@1
+}
+
+test post-ripple-known "the post step gives 100 kHz as 4 %/V at 5 mV" -body {
+    set folder [makeDirectory ripple_known]
+    edge_wave [fm_edges 20e-9 630e-9 500e6 100e3 5e6 0.0 0.0] [file join $folder ripple_wave.txt]
+    makeFile "vdd ripple_amp ripple_freq settle\n1.2 0.005 5e6 2e-08" ripple_setup.txt $folder
+    set figures [::cartune::figures [post_ripple_in $folder]]
+    list [format %.2f [dict get $figures f0_mhz]] [format %.1f [dict get $figures dev_khz]] \
+        [format %.2f [dict get $figures ripple_pct_per_v]] [expr {[angle_apart [dict get $figures ripple_phase_deg] 0.0] < 1.0}]
+} -cleanup {
+    removeDirectory ripple_known
+} -result {500.00 100.0 4.00 1}
+
+test post-ripple-no-setup "a wave without the deck's ripple settings fails" -body {
+    set folder [makeDirectory ripple_no_setup]
+    edge_wave [fm_edges 20e-9 630e-9 500e6 100e3 5e6] [file join $folder ripple_wave.txt]
+    post_ripple_in $folder
+} -cleanup {
+    removeDirectory ripple_no_setup
+} -returnCodes error -match glob -result {*ripple_setup.txt: missing or unreadable*}
+
 cleanupTests

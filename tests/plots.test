@@ -108,5 +108,38 @@ test source-schematic "no extracted cell gives the schematic" -body {
     ::plots::netlist_source $folder
 } -result schematic
 
+# Ripple tables as make ripple writes them
+source [file join $here .. doc ripple_plot.tcl]
+
+test ripple-read "rows come back sorted by ripple frequency" -body {
+    set path [file join $scratch ripple_tt_typ_27C_1.2V.csv]
+    write_text $path "ripple_mhz,f0_mhz,dev_khz,pct_per_v,phase_deg\n5,500.1,121.0,4.84,29\n0.1,500.2,90.0,3.60,2\n1,500.1,100.0,4.00,8\n"
+    ::plots::read_ripple $path
+} -result {{0.1 3.60} {1 4.00} {5 4.84}}
+
+test ripple-corner "the corner comes from the table's name" -body {
+    ::plots::ripple_corner build/ripple/ripple_ss_bcs_-40C_1.08V.csv
+} -result {ss, bcs passives, -40 C, 1.08 V}
+
+test ripple-name "a table not named by make ripple fails" -body {
+    ::plots::ripple_corner build/ripple/table.csv
+} -returnCodes error -match glob -result {*not named as make ripple names its tables}
+
+test ripple-column "a table without the sensitivity column fails" -body {
+    set path [file join $scratch ripple_ss_wcs_-40C_1.08V.csv]
+    write_text $path "ripple_mhz,f0_mhz\n1,500\n5,500\n"
+    ::plots::read_ripple $path
+} -returnCodes error -match glob -result {*no pct_per_v column}
+
+test ripple-garbled "a garbled sensitivity fails" -body {
+    set path [file join $scratch ripple_ff_bcs_105C_1.32V.csv]
+    write_text $path "ripple_mhz,pct_per_v\n1,3.1\n5,x3.3\n"
+    ::plots::read_ripple $path
+} -returnCodes error -match glob -result {*is not a number}
+
+test ripple-missing "a missing table fails" -body {
+    ::plots::read_ripple [file join $scratch ripple_tt_typ_27C_1.1V.csv]
+} -returnCodes error -match glob -result {*missing or unreadable}
+
 file delete -force $scratch
 cleanupTests

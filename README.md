@@ -210,6 +210,7 @@ configuration in `signoff/`.
 |---|---|
 | `make sim CORNER=tt TEMP=27 VCT=0.35 BAND=3` | whole macro at one point: `freq_mhz`, `swing_pct`, `idd_ua`, `idd_off_ua`, `duty_pct`, `rise_ps`, `fall_ps`, `started` |
 | `make tune CORNER=ss TEMP=-40` | every band at `vct` 0 to 0.8 V in 0.05 V steps, table in `build/tune/` as CSV |
+| `make ripple CORNER=tt TEMP=27` | a 5 mV peak sine on the macro's vdd at 0.1 to 10 MHz, at the point that the 500 MHz search finds: frequency, peak deviation, %/V and phase for each ripple frequency, table in `build/ripple/` as CSV (`CARTUNE_RIPPLE_MHZ` picks other frequencies) |
 | `make pnoise CORNER=ff TEMP=105` | phase-noise estimate at 500 MHz and its noise paths |
 | `make op500`, `make startup`, `make bias_start` | the 500 MHz search, start-up from enable, bias start-up from a supply ramp |
 | `make netlist` | xschem netlists of the three leaf cells into `build/netlist/` |
