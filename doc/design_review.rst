@@ -8,8 +8,9 @@ that covers it. Rows R9 to R11 come from a second reading of the
 architecture, R12 from the first phase-noise run of the whole macro, which
 changed the bias block, R13 to R21 from a reading of the whole macro on
 schematics and of the plan for its layout, model and mismatch runs, and R22
-to R27 from a reading of the plan for the whole drawn macro. Status is as of
-the last CI signoff run.
+to R27 from a reading of the plan for the whole drawn macro, and R28 from
+the supply-ripple bench on the drawn macro. Status is as of the last CI
+signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +271,23 @@ the last CI signoff run.
        ``start_first_pulse_mismatch``; ``buf_early_edges`` in
        signoff/buf.toml; the model's enable test and the goal
        ``model_first_rise_difference``.
+   * - R28
+     - A 5 mV sine on vdd at the buck converters' 1 to 5 MHz moved the
+       frequency by 12.9 %/V at tt and 35.6 %/V at ss_cold_bcs, twice the
+       static pushing. The filter capacitors hold both source gates to vdd,
+       but ``pcas`` kept 7 % of the ripple against the cascode's gate
+       capacitance, the bypass timer's triode sense device tied ``pgate``
+       to an AC-quiet node, and the source ran at 0.16 V of Vds, close to
+       triode, where both errors reach the current. At ss_cold_bcs the
+       source pair has only 0.27 V for 600 uA.
+     - high
+     - The ``pcas`` generator's triode device MCA is 0.6 um wide instead of
+       1.3 um, which gives the source 0.26 V of Vds at tt, and the bypass
+       timer copies ``pdiode`` instead of ``pgate``. A larger ``pcas``
+       capacitor, a regulated cascode and a long single source were tried
+       and not kept (see the note on the ripple path). ss_cold_bcs stays
+       headroom-limited, and 3 %/V there needs a lower ``vrail`` or a
+       supply above the ring's.
+     - Project rows ``ripple_5mhz`` (every corner) and
+       ``ripple_5mhz_warm`` (tt and ff_hot); ``make ripple`` tables at tt
+       and ss_cold_bcs in the datasheet.

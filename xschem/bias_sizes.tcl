@@ -41,7 +41,7 @@ set bias_groups {
         {MED    p     {pdiode en vdd vdd} {w=0.5u l=0.13u ng=1} {pulls pgate up through bypass}}
     }
     {Cascode bias pcas} {
-        {MCA    p     {pcx pcasi vdd vdd} {w=1.3u l=1u ng=1} {triode drop sets source Vds}}
+        {MCA    p     {pcx pcasi vdd vdd} {w=0.6u l=1u ng=1} {triode drop sets source Vds near 0.26 V}}
         {MCB    p     {pcasi pcasi pcx vdd} {w=2.5u l=0.3u ng=1} {ring cascode density at 5 uA}}
         {MCC    n     {pcasi vnc pcm vss} {w=10u l=0.5u ng=1} {cascode for the 5 uA sink}}
         {MCN    n     {pcm nb vss vss} {w=20u l=4u ng=1} {half unit, 5 uA}}
@@ -98,7 +98,7 @@ set bias_groups {
         {J2P    p     {dstop dlive vdd vdd} {w=1u l=0.13u ng=1} {minimum inverter}}
     }
     {Bypass timer} {
-        {MT     p     {vt pgate vdd vdd} {w=0.5u l=24u ng=1} {about 70 nA, outlasts a 20 us ramp}}
+        {MT     p     {vt pdiode vdd vdd} {w=0.5u l=24u ng=1} {about 70 nA from pdiode, gate kept off pgate}}
         {CT     cmim  {vt vss} {w=29.7u l=29.7u m=2} {2.6 pF, bypass open after 13 to 38 us, two units}}
         {MTR    n     {vt enb vss vss} {w=1u l=0.13u ng=1} {resets timer, beats MTL}}
         {MTL    p     {vt byp vdd vdd} {w=0.5u l=1u ng=1} {latches the expired timer}}
