@@ -705,6 +705,28 @@ proc ::cartune::phase_mean {phases} {
     return [expr {$mean >= 1.0 ? 0.0 : $mean}]
 }
 
+# Periods between rising edges, which must be numbers in rising order
+proc ::cartune::edge_periods {edges minimum who} {
+    foreach t $edges {
+        if {![string is double -strict $t]} {
+            error "$who: '$t' is not an edge time"
+        }
+    }
+    if {[llength $edges] < $minimum} {
+        error "$who: only [llength $edges] edges"
+    }
+    set periods {}
+    set index 0
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        incr index
+        if {$b <= $a} {
+            error "$who: edge $index at $b s does not come after $a s"
+        }
+        lappend periods [expr {$b - $a}]
+    }
+    return $periods
+}
+
 # Phase noise at an offset from rising-edge times, in dBc/Hz
 #
 # The density of the period deviations is averaged over Hann-windowed
@@ -718,25 +740,9 @@ proc ::cartune::pn_from_edges {edges offset {span 2.0}} {
     if {![string is double -strict $span] || $span <= 1} {
         error "pn from edges: span '$span' must be above 1"
     }
-    foreach t $edges {
-        if {![string is double -strict $t]} {
-            error "pn from edges: '$t' is not an edge time"
-        }
-    }
-    if {[llength $edges] < 3} {
-        error "pn from edges: only [llength $edges] edges"
-    }
 
     # take the periods and their mean
-    set periods {}
-    set index 0
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        incr index
-        if {$b <= $a} {
-            error "pn from edges: edge $index at $b s does not come after $a s"
-        }
-        lappend periods [expr {$b - $a}]
-    }
+    set periods [edge_periods $edges 3 "pn from edges"]
     set carrier [expr {1.0 / [mean $periods]}]
     if {$offset * $span >= 0.5 * $carrier} {
         error "pn from edges: the band reaches past half the carrier"
@@ -847,26 +853,13 @@ proc ::cartune::ripple_fit {edges rippleFrequency} {
     if {![string is double -strict $rippleFrequency] || $rippleFrequency <= 0} {
         error "ripple fit: '$rippleFrequency' is not a ripple frequency"
     }
-    foreach t $edges {
-        if {![string is double -strict $t]} {
-            error "ripple fit: '$t' is not an edge time"
-        }
-    }
-    if {[llength $edges] < 6} {
-        error "ripple fit: only [llength $edges] edges"
-    }
 
     # take each period's frequency at its midpoint
     set midpoints {}
     set frequencies {}
-    set index 0
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        incr index
-        if {$b <= $a} {
-            error "ripple fit: edge $index at $b s does not come after $a s"
-        }
-        lappend midpoints [expr {0.5 * ($a + $b)}]
-        lappend frequencies [expr {1.0 / ($b - $a)}]
+    foreach a [lrange $edges 0 end-1] period [edge_periods $edges 6 "ripple fit"] {
+        lappend midpoints [expr {$a + 0.5 * $period}]
+        lappend frequencies [expr {1.0 / $period}]
     }
     set first [lindex $edges 0]
     set window [expr {[lindex $edges end] - $first}]
