@@ -41,6 +41,19 @@ proc ::cartune::coverage {folder} {
     return $result
 }
 
+# Check that each corner has its nominal run and every sample
+proc ::cartune::coverage_complete {table corners samples} {
+    foreach corner $corners {
+        if {![dict exists $table $corner]} {
+            error "no op500 run at $corner"
+        }
+        set runs [llength [dict get $table $corner]]
+        if {$runs != $samples + 1} {
+            error "$corner has $runs op500 runs, not [expr {$samples + 1}]"
+        }
+    }
+}
+
 # Lowest and highest band and vct of one corner's runs
 proc ::cartune::reach {points} {
     set bands [lmap point $points {lindex $point 0}]
@@ -50,12 +63,16 @@ proc ::cartune::reach {points} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/coverage.tcl FOLDER"
+    if {[llength $argv] != 4 || ![string is integer -strict [lindex $argv 3]]} {
+        puts stderr "usage: tclsh scripts/coverage.tcl FOLDER CORNER CORNER SAMPLES"
         exit 2
     }
-    if {[catch {::cartune::coverage [lindex $argv 0]} table]} {
-        puts stderr "coverage: $table"
+    lassign $argv folder first second samples
+    if {[catch {
+        set table [::cartune::coverage $folder]
+        ::cartune::coverage_complete $table [list $first $second] $samples
+    } message]} {
+        puts stderr "coverage: $message"
         exit 1
     }
 

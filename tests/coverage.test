@@ -47,8 +47,24 @@ test coverage-reach-order "the reach does not depend on the order of the runs" -
 } -result {{2 3 0.25 0.40} {2 3 0.25 0.40}}
 
 test coverage-command "the command prints each corner with its margin" -body {
-    exec tclsh [file join $root scripts coverage.tcl] [file join $build known]
+    exec tclsh [file join $root scripts coverage.tcl] [file join $build known] ss_cold ff_hot 2
 } -match regexp -result {ss_cold\s+3\s+0 to 1\s+0\.2529 to 0\.3706\s+52\.9}
+
+test coverage-complete "every corner has its nominal run and its samples" -body {
+    ::cartune::coverage_complete [::cartune::coverage [file join $build known]] {ss_cold ff_hot} 2
+} -result {}
+
+test coverage-sample-missing "a corner short of a sample fails" -body {
+    ::cartune::coverage_complete [::cartune::coverage [file join $build known]] {ss_cold ff_hot} 3
+} -returnCodes error -result {ss_cold has 3 op500 runs, not 4}
+
+test coverage-corner-missing "a corner without runs fails" -body {
+    ::cartune::coverage_complete [::cartune::coverage [file join $build known]] {ss_cold tt} 2
+} -returnCodes error -result {no op500 run at tt}
+
+test coverage-command-short "the command fails when samples are missing" -body {
+    exec tclsh [file join $root scripts coverage.tcl] [file join $build known] ss_cold ff_hot 10
+} -returnCodes error -match glob -result {*has 3 op500 runs, not 11*}
 
 test coverage-no-runs "a folder without op500 runs fails" -body {
     file mkdir [file join $build empty]

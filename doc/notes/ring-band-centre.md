@@ -44,3 +44,25 @@ the thin reserve has moved to the fast corner. Ten mismatch samples at tt
 give 0.248 to 0.373 V, just below the 0.25 V budget in one sample and well
 inside the 0.2 to 0.5 V limit. The bands were not re-centred after the
 third cut.
+
+## After the wider source Vds
+
+The narrower MCA (see ripple-source-gates.md) changed the ring source's
+copy current by less than 1 % and barely moved the bands, so the bank unit
+was left as it is. `make coverage` runs the 500 MHz search at ss_cold and ff_hot with ten
+mismatch samples each. The runs below were made on commit db4d2fa (before)
+and on commit aabfb64 (after).
+
+| Corner | Before: bands, vct | After: bands, vct |
+|---|---|---|
+| ss_cold | 0 to 1, 0.253 to 0.371 V | 0 to 1, 0.247 to 0.342 V |
+| ff_hot | 6 to 7, 0.244 to 0.357 V | 6 to 7, 0.245 to 0.366 V |
+
+The highest `vct` at ss_cold belongs to samples in which the search chose
+band 1, because band 1 lay nearer 500 MHz at 0.3 V. Band 0, the fastest,
+never needs more than 0.313 V (0.294 V before), 87 mV under that corner's
+0.4 V knee. At ff_hot band 7, the slowest, is chosen only at 0.338 V or
+more, and band 6 at 0.245 to 0.281 V. Neither end of the band range is
+used up in any sample, and the lowest `vct` keeps 44.5 mV to the 0.2 V
+limit. A larger bank unit would widen the steps between bands, which the
+9 % overlap allows, but no sample needs it.
