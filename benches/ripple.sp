@@ -7,11 +7,13 @@ cartune supply ripple at 500 MHz
 * Ripple peak, periods, settling and step (ripple_freq, 5 MHz, is set with the search)
 * The search's 50 ps step reads the deviation about a third low, while
 * 20 ps agrees with 5 ps within 0.5 %, so the ripple run takes 20 ps.
-.param ripple_peak=5e-3 ripple_periods=3 ripple_settle=20e-9 ripple_step=20e-12
+* The run goes on for a few clock periods past the last ripple period, so
+* that the edges after the settling time span whole ripple periods.
+.param ripple_peak=5e-3 ripple_periods=3 ripple_settle=20e-9 ripple_step=20e-12 ripple_tail=10e-9
 .csparam ripple_volts={ripple_peak}
 .csparam settle_time={ripple_settle}
 .csparam step_time={ripple_step}
-.csparam run_length={ripple_settle + ripple_periods/ripple_freq}
+.csparam run_length={ripple_settle + ripple_periods/ripple_freq + ripple_tail}
 
 .control
 * Return vdd from the pushing runs' 1.32 V to the corner's value
