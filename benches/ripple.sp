@@ -9,7 +9,7 @@ cartune supply ripple at 500 MHz
 * 20 ps agrees with 5 ps within 0.5 %, so the ripple run takes 20 ps.
 * The run goes on for a few clock periods past the last ripple period, so
 * that the edges after the settling time span whole ripple periods.
-.param ripple_peak=5e-3 ripple_periods=3 ripple_settle=20e-9 ripple_step=20e-12 ripple_tail=10e-9
+.param ripple_peak=5e-3 ripple_periods=2 ripple_settle=20e-9 ripple_step=20e-12 ripple_tail=10e-9
 .csparam ripple_volts={ripple_peak}
 .csparam settle_time={ripple_settle}
 .csparam step_time={ripple_step}
