@@ -1,4 +1,4 @@
-* cartune search for 500 MHz and supply pushing, shared by the search decks
+* cartune search for 500 MHz, shared by the search decks
 
 .param vct_set=0.3 band=3
 .param ripple_amp=0 ripple_freq=5e6
@@ -120,46 +120,12 @@ while const.step < 14
   let const.step = const.step + 1
 end
 
-* supply pushing at the point found
-alterparam vdd = 1.08
-reset
-tran 50p 45n
-let tper = 0
-meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
-if tper > 0
-  let const.f_low = 8/tper
-end
-alterparam vdd = 1.32
-reset
-tran 50p 45n
-let tper = 0
-meas tran tper trig v(clk_out) val=0.6 rise=5 targ v(clk_out) val=0.6 rise=13
-if tper > 0
-  let const.f_high = 8/tper
-end
-
 setplot const
-let f_most = f_nominal
-let f_least = f_nominal
-if f_low > f_most
-  let f_most = f_low
-end
-if f_high > f_most
-  let f_most = f_high
-end
-if f_low < f_least
-  let f_least = f_low
-end
-if f_high < f_least
-  let f_least = f_high
-end
-let pushing_pct = 100*(f_most - f_least)/f_nominal
 let power_mw = -1e3*idd_found*vdd_corner
 let band_500 = best_band
 let f_500_mhz = f_nominal/1e6
 print vct_500_v
 print band_500
 print f_500_mhz
-print pushing_pct
 print power_mw
 .endc

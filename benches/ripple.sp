@@ -16,10 +16,6 @@ cartune supply ripple at 500 MHz
 .csparam run_length={ripple_settle + ripple_periods/ripple_freq + ripple_tail}
 
 .control
-* Return vdd from the pushing runs' 1.32 V to the corner's value
-set text = "$&const.vdd_corner"
-alterparam vdd = $text
-
 * Ripple the macro's supply alone, at the band and vct found
 set text = "$&const.ripple_volts"
 alterparam ripple_amp = $text
