@@ -64,7 +64,7 @@ set xlabel \"ripple frequency (MHz)\"
 set ylabel \"deviation (% of f0 per V)\"
 set logscale x
 set yrange \[0:*\]
-set key top left
+set key center right
 set grid
 plot [join $plots {, }]
 "

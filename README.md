@@ -48,66 +48,82 @@ macro draws on it, so a chip route or stripe stays off the macro.
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at the four corners, the
-tuning gain of each band, the phase-noise paths, the plots and the model. The
-table below comes from the sign-off run (`make test`, which runs `signoff
-run` on every configuration) of commit 6e3719c, at the four locked corners tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss,
-1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, bcs passives).
-Every row simulates the drawn bias, ring and buffer as extracted by signoff
-(capacitance only), with identical parallel fingers merged into one
-instance. In that run the benches' standard-cell driver and loads were still
-simulated from the kit's netlist, so signoff labelled the transistor rows
-"met on the schematic"; they now take the kit's layout too. Mismatch rows use
-ten fixed-seed samples at tt. The phase noise is an estimate (see below).
-All five configurations passed every row, both circuit faults and both
-layout faults were caught, and the run took 23.0 minutes on 8 cores. Its only
-failure was the goal that holds the model's first edge to the transistors,
-because the model had not yet been fitted to that run; the committed
-parameters are fitted to it. The ring-only figures are those of the CI run of
-commit c04a5e1, before the bias and buffer were drawn.
+tuning gain of each band, the phase-noise paths, the supply ripple, the plots
+and the model. The table below comes from the CI run of commit c8d9aee on a
+clean clone (`.ci/run`, which runs `make test` and so `signoff run` on every
+configuration), at the four locked corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
+passives), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff,
+1.32 V, 105 C, bcs passives). Every row simulates the drawn bias, ring and
+buffer as extracted by signoff (capacitance only), with identical parallel
+fingers merged into one instance, and the benches' standard-cell driver and
+loads from the kit's layout. Mismatch rows use ten fixed-seed samples at tt.
+The phase noise is an estimate (see below). All five configurations passed
+every row, and both circuit faults and both layout faults were caught. The
+column "Before" gives the run of commit 6e3719c, before the ring source got
+its wider drain-source voltage, and for the ripple rows the ripple bench run
+on that design.
 
-| Row | Limit | tt | Worst (corner) | Ring only, tt / worst | Status |
+| Row | Limit | tt | Worst (corner) | Before, tt / worst | Status |
 |---|---|---|---|---|---|
-| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.265 V (band 3) | 0.262 V (ss_cold, band 0) to 0.358 V (ff_hot, band 7) | 0.256 / 0.331 V | met |
-| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.244 to 0.294 V | 0.244 V (sample 8) | 0.248 to 0.373 V | met |
-| Fine tuning span, worst band | at least 10 % | 14.96 % | 13.74 % (ss_cold) | 14.94 / 13.75 % | met |
-| Overlap of adjacent bands, worst pair | at least 2 % | 10.02 % | 9.11 % (ss_cold) | 10.01 / 9.19 % | met |
-| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.6 dBc/Hz | -102.3 dBc/Hz (ss_cold) | -102.6 / -102.3 dBc/Hz | met |
-| Supply pushing, 1.08 to 1.32 V | at most 4 % | 1.61 % | 2.74 % (ss_cold_bcs) | 1.58 / 2.75 % | met |
-| Full swing after enable | at most 2 us | 0.580 us | 0.855 us (ss_cold) | 0.188 / 0.386 us | met |
-| Macro power at 500 MHz, tt | at most 0.8 mW | 0.710 mW | | 0.702 mW | met |
-| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 524.0 MHz | | 525.2 MHz | met |
-| Output swing at the load | at least 90 % of vdd | 103.1 % | 101.7 % (ff_hot) | 103.3 / 101.8 % | met |
-| Bias settling after a supply ramp | at most 2 us | 0.025 us | 0.964 us (ff_hot) | 0 / 1.058 us | met |
-| Model frequency error at held-out points, tt | at most 3 % | 0.61 % | | 0.25 % | met |
-| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 1.053 us | 0.923 us | met |
-| Supply current with en low (own row) | at most 5 uA | 0.054 uA | 2.09 uA (ff_hot) | 0.053 / 2.08 uA | met |
-| Period within 2 % after enable (own row) | at most 2 us | 0.733 us | 1.046 us (ss_cold) | 0.307 / 0.572 us | met |
-| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.567 to 0.585 us | 0.585 us (sample 6) | 0.186 to 0.190 us | met |
-| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.664 to 0.787 us | 0.787 us (sample 6) | 0.284 to 0.338 us | met |
-| First high pulse of clk_out after enable (own row) | at most 2 ns | 0.88 ns | 0.88 ns (tt) | 131.7 ns at tt | met |
-| First high pulse, 10 samples at tt (own row) | at most 2 ns | 0.85 to 0.90 ns | 0.90 ns (sample 10) | | met |
-| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.6 dBc/Hz | | -102.6 dBc/Hz | met, difference 0.01 dB |
-| First edge that the model holds (own row, goal within 10 % of startup's first rise) | at most 2 us | 0.580 us (fitted to this run) | | | met after the fit |
-| Drawn bias alone, copy of the ring source (own row, signoff/bias.toml) | 410 to 650 uA | 505.5 uA | 427.4 (ss_cold) to 617.4 uA (ff_hot) | | met |
-| Drawn bias alone, settling of that copy (own row, signoff/bias.toml) | at most 1.25 us | 0.838 us | 1.101 us (ss_cold) | | met |
-| Drawn buffer alone, swing, duty and early edges (own rows, signoff/buf.toml) | at least 90 %, 45 to 55 %, none | 100 %, 48.7 %, 0 | 100 %, 46.9 % (ss_cold_bcs), 0 | | met |
-| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.644 V (ff_hot) | 0.771 / 0.644 V | met |
-| Assembled macro extracted whole, vct for 500 MHz (own row, signoff/macro.toml) | 0.2 to 0.5 V | 0.265 V | 0.262 V (ss_cold) to 0.358 V (ff_hot) | | met |
-| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.6 dBc/Hz | | -102.6 dBc/Hz | met (stretch) |
-| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.1 dBc/Hz | | -158.1 dBc/Hz | met (stretch) |
+| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.266 V (band 3) | 0.245 V (ff_hot, band 6) to 0.267 V (ss_cold_bcs, band 4) | 0.265 / 0.262 to 0.358 V | met |
+| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.251 to 0.362 V | 0.251 V (sample 8) | 0.244 to 0.294 V | met |
+| Fine tuning span, worst band | at least 10 % | 14.99 % | 13.76 % (ss_cold) | 14.96 / 13.74 % | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 10.06 % | 9.15 % (ss_cold) | 10.02 / 9.11 % | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.7 dBc/Hz | -102.2 dBc/Hz (ss_cold) | -102.6 / -102.3 dBc/Hz | met |
+| Supply pushing, 1.08 to 1.32 V | at most 4 % | 0.84 % | 2.09 % (ss_cold_bcs) | 1.61 / 2.74 % | met |
+| Full swing after enable | at most 2 us | 0.595 us | 0.885 us (ss_cold) | 0.580 / 0.855 us | met |
+| Macro power at 500 MHz, tt | at most 0.8 mW | 0.707 mW | | 0.710 mW | met |
+| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 523.7 MHz | | 524.0 MHz | met |
+| Output swing at the load | at least 90 % of vdd | 103.1 % | 101.7 % (ff_hot) | 103.1 / 101.7 % | met |
+| Bias settling after a supply ramp | at most 2 us | 0.015 us | 0.568 us (ff_hot) | 0.025 / 0.964 us | met |
+| Model frequency error at held-out points, tt | at most 3 % | 0.26 % | | 0.61 % | met |
+| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.840 us | 1.053 us | met |
+| Supply current with en low (own row) | at most 5 uA | 0.054 uA | 2.09 uA (ff_hot) | 0.054 / 2.09 uA | met |
+| Period within 2 % after enable (own row) | at most 2 us | 0.696 us | 1.069 us (ss_cold) | 0.733 / 1.046 us | met |
+| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.578 to 0.606 us | 0.606 us (sample 3) | 0.567 to 0.585 us | met |
+| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.578 to 0.771 us | 0.771 us (sample 8) | 0.664 to 0.787 us | met |
+| First high pulse of clk_out after enable (own row) | at most 2 ns | 0.85 ns | 0.85 ns (tt) | 0.88 / 0.88 ns | met |
+| First high pulse, 10 samples at tt (own row) | at most 2 ns | 0.82 to 0.88 ns | 0.88 ns (sample 10) | 0.85 to 0.90 ns | met |
+| Supply ripple, 5 mV at 5 MHz on vdd (own row) | at most 40 %/V | 4.92 %/V | 31.6 %/V (ss_cold_bcs) | 12.9 / 35.6 %/V | met, goal of 3 %/V missed at tt, ss_cold and ss_cold_bcs |
+| Supply ripple at tt and ff_hot (own row) | at most 6.5 %/V | 4.92 %/V | 4.92 %/V (tt) | 12.9 / 8.9 %/V | met |
+| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.7 dBc/Hz | | -102.6 dBc/Hz | met, difference 0 dB after the fit |
+| First edge that the model holds (own row, goal within 10 % of startup's first rise) | at most 2 us | 0.595 us | | 0.580 us | met, difference 0 after the fit |
+| Drawn bias alone, copy of the ring source (own row, signoff/bias.toml) | 410 to 650 uA | 505.1 uA | 431.1 (ss_cold) to 613.3 uA (ff_hot) | 505.5; 427.4 to 617.4 uA | met |
+| Drawn bias alone, settling of that copy (own row, signoff/bias.toml) | at most 1.25 us | 0.840 us | 1.164 us (ss_cold) | 0.838 / 1.101 us | met |
+| Drawn buffer alone, swing, duty and early edges (own rows, signoff/buf.toml) | at least 90 %, 45 to 55 %, none | 100 %, 48.7 %, 0 | 100 %, 46.9 % (ss_cold_bcs), 0 | the same | met |
+| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.644 V (ff_hot) | the same | met |
+| Assembled macro extracted whole, vct for 500 MHz (own row, signoff/macro.toml) | 0.2 to 0.5 V | 0.266 V | 0.245 V (ff_hot) to 0.268 V (ss_cold_bcs) | 0.265; 0.262 to 0.358 V | met |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.7 dBc/Hz | | -102.6 dBc/Hz | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.2 dBc/Hz | | -158.1 dBc/Hz | met (stretch) |
 
-Start-up is slower than with the ring alone on purpose. The ring waits for
-the bias's pgate driver (0.47 to 0.86 us after enable over the corners), so
+Start-up is slower than with the ring alone would be, on purpose. The ring
+waits for the bias's pgate driver (0.48 to 0.88 us after enable over the
+corners), so
 that its first cycle runs at full current and the first high pulse of
 `clk_out` lasts under 1 ns instead of the 3.7 to 8.2 ns of a ring that starts
 on a rising current (see doc/notes/start-first-pulse.md).
 
-At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.265 V,
-where the macro draws 0.710 mW. The phase-noise estimate at tt splits into
--107.7 dBc/Hz from the ring devices, -105.4 dBc/Hz from the current source and
--110.6 dBc/Hz from the bias and its filters, with a tuning gain of
-293 MHz/V.
+At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.266 V,
+where the macro draws 0.707 mW. The phase-noise estimate at tt splits into
+-107.8 dBc/Hz from the ring devices, -104.5 dBc/Hz from the current source and
+-116.1 dBc/Hz from the bias and its filters, with a tuning gain of
+289 MHz/V.
+
+## Supply ripple
+
+The buck converters on the same chip leave ripple on vdd at 1 to 5 MHz and
+their harmonics. The `ripple` bench puts a 5 mV peak sine on the macro's vdd
+at the 500 MHz point and fits the frequency of `clk_out` to the ripple. At
+5 MHz the frequency moves by 4.92 %/V at tt, 3.50 %/V at ff_hot,
+10.6 %/V at ss_cold and 31.6 %/V at ss_cold_bcs (CI run of commit c8d9aee).
+A 10 mV peak-to-peak ripple at 5 MHz then gives sidebands of -38.2 dBc at tt
+and -22.0 dBc at ss_cold_bcs. The ring source runs with 0.26 V across it at
+tt, and the bias's timer keeps its gate off the filtered source gate, which
+took the tt figure from 12.9 to under 5 %/V. At ss_cold_bcs the source and
+its cascode share only 0.27 V at 600 uA, so neither saturates. The figure
+there stays far above the 3 %/V that a PWM clock would want, and the note
+doc/notes/ripple-source-gates.md records the attempts and the reason.
+`make ripple` sweeps the ripple frequency from 0.1 to 10 MHz.
 
 At ff_hot the extracted ring ran 0.4 % faster than its schematic, while it
 runs 0.7 to 1.5 % slower at the other corners. The cause is traced in
@@ -211,6 +227,7 @@ configuration in `signoff/`.
 | `make sim CORNER=tt TEMP=27 VCT=0.35 BAND=3` | whole macro at one point: `freq_mhz`, `swing_pct`, `idd_ua`, `idd_off_ua`, `duty_pct`, `rise_ps`, `fall_ps`, `started` |
 | `make tune CORNER=ss TEMP=-40` | every band at `vct` 0 to 0.8 V in 0.05 V steps, table in `build/tune/` as CSV |
 | `make ripple CORNER=tt TEMP=27` | a 5 mV peak sine on the macro's vdd at 0.1 to 10 MHz, at the point that the 500 MHz search finds: frequency, peak deviation, %/V and phase for each ripple frequency, table in `build/ripple/` as CSV (`CARTUNE_RIPPLE_MHZ` picks other frequencies) |
+| `make coverage` | the 500 MHz search over the corner and ten mismatch samples at ss_cold and ff_hot on the drawn leaves (through `signoff sim`), then the lowest and highest band and `vct` of each corner with the margin to 0.2 and 0.5 V |
 | `make pnoise CORNER=ff TEMP=105` | phase-noise estimate at 500 MHz and its noise paths |
 | `make op500`, `make startup`, `make bias_start` | the 500 MHz search, start-up from enable, bias start-up from a supply ramp |
 | `make netlist` | xschem netlists of the three leaf cells into `build/netlist/` |
@@ -220,6 +237,7 @@ configuration in `signoff/`.
 | `make lef` | writes the macro's abstract, `build/layout/cartune.lef` |
 | `make merged` | writes each leaf's extraction with identical parallel fingers merged (`build/extracted/merged/`), which the whole-macro sign-off rows simulate |
 | `make plots RUN=... RUN_NAME=...` | redraws the PNG plots in `doc/` from a finished signoff run (needs gnuplot) |
+| `make ripple_plot` | redraws doc/ripple.png from the `make ripple` tables at tt and ss_cold_bcs in build/ripple/ (needs gnuplot) |
 | `make model RUN=folder` | fits the SystemVerilog model to the tt tables of a signoff run (default `build/signoff/cartune/spec`) and writes `model/cartune_params.svh` |
 
 Once `make pex` has written an extracted leaf, every bench run by hand uses

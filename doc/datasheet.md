@@ -50,51 +50,52 @@ with `en` low the macro draws leakage only.
 
 Choose the band with the PLL open: set `vct` to 0.3 V and take the code
 whose frequency lies nearest 500 MHz. The loop then steers `vct`, which
-lands between 0.26 and 0.36 V at the four corners. Adjacent bands overlap by
+lands between 0.24 and 0.27 V at the four corners. Adjacent bands overlap by
 9 % or more, so a code never leaves a gap. The tuning gain at 500 MHz is
-193 to 330 MHz/V, and the loop filter should take it from the table below.
+254 to 335 MHz/V, and the loop filter should take it from the table below.
 The `vct` pin has no internal filter, so the loop filter's noise enters the
 phase noise through this gain.
 
 ## Electrical characteristics
 
-All figures come from the sign-off run (`make test`, which runs `signoff
-run signoff/cartune.toml`) of commit 6e3719c, at the four corners tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_cold_bcs (ss, 1.08 V,
--40 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, bcs passives). Each
-simulates the drawn bias, ring and buffer as extracted (capacitance only).
+All figures come from the CI run of commit c8d9aee on a clean clone
+(`.ci/run`, which runs `signoff run signoff/cartune.toml`), at the four
+corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
+ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V,
+105 C, bcs passives). Each simulates the drawn bias, ring and buffer as extracted (capacitance only).
 Min and max are taken over the four corners, typical is tt. Mismatch rows
 use ten fixed-seed samples at tt. `clk_out` drives four sg13g2_buf_4 inputs
 and 20 fF of wire.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Frequency | band 3, `vct` 0.35 V | 428.1 | 524.0 | 650.4 | MHz | 450 to 550 at tt |
-| `vct` for 500 MHz | band chosen at the corner | 0.262 | 0.265 | 0.358 | V | 0.2 to 0.5 |
-| `vct` for 500 MHz, mismatch | ten samples at tt | 0.244 | | 0.294 | V | 0.2 to 0.5 |
-| `vct` for 500 MHz, macro extracted whole | band chosen at the corner | 0.262 | 0.265 | 0.358 | V | 0.2 to 0.5 (own row) |
-| Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.74 | 14.96 | 16.37 | % | 10 or more |
-| Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.11 | 10.02 | 11.18 | % | 2 or more |
-| Tuning gain | at 500 MHz | 192.9 | 292.6 | 329.6 | MHz/V | |
-| Supply pushing | 1.08 to 1.32 V at fixed band and `vct` | 1.61 | 1.61 | 2.74 | % | 4 at most |
-| Power | 500 MHz | 0.539 | 0.710 | 0.978 | mW | 0.8 at most, tt |
-| Supply current, running | 500 MHz | 499 | 592 | 741 | uA | |
-| Supply current, disabled | `en` low | 0.0015 | 0.054 | 2.09 | uA | 5 at most (own row) |
-| Output swing | share of vdd | 101.7 | 103.1 | 105.1 | % | 90 or more |
-| Duty cycle | band 3, `vct` 0.35 V | 48.4 | 49.1 | 49.6 | % | |
-| Rise time, 10 to 90 % | at the load | 91.7 | 106.8 | 140.4 | ps | |
-| Fall time, 90 to 10 % | at the load | 169.4 | 184.3 | 263.9 | ps | |
-| First clock edge after enable | full swing from the first cycle | 0.468 | 0.580 | 0.855 | us | 2 at most |
-| First high pulse of `clk_out` | after enable | 0.74 | 0.88 | 0.88 | ns | 2 at most (own row) |
-| Settling from enable | period within 2 % | 0.537 | 0.733 | 1.046 | us | 2 at most (own row) |
-| First clock edge, mismatch | ten samples | 0.567 | | 0.585 | us | 2 at most (own row) |
-| First high pulse, mismatch | ten samples | 0.85 | | 0.90 | ns | 2 at most (own row) |
-| Settling from enable, mismatch | period within 2 %, ten samples | 0.664 | | 0.787 | us | 2 at most (own row) |
-| Bias settling from a supply ramp | 1 us and 20 us ramps, `en` high | 0.025 | 0.025 | 0.964 | us | 2 at most |
-| Bias settling from a supply ramp | ff, 105 C, 1.08 V | | | 1.053 | us | 2 at most (own row) |
-| Phase noise, estimate | 1 MHz offset from 500 MHz | -103.4 | -102.6 | -102.3 | dBc/Hz | -93 at most, -100 at tt (stretch) |
-| Figure of merit, estimate | on macro power | -158.9 | -158.1 | -156.9 | dBc/Hz | -157 at tt (stretch) |
-| Model frequency error | held-out points, tt | | 0.61 | | % | 3 at most |
+| Frequency | band 3, `vct` 0.35 V | 432.1 | 523.7 | 646.7 | MHz | 450 to 550 at tt |
+| `vct` for 500 MHz | band chosen at the corner | 0.245 | 0.266 | 0.267 | V | 0.2 to 0.5 |
+| `vct` for 500 MHz, mismatch | ten samples at tt | 0.251 | | 0.362 | V | 0.2 to 0.5 |
+| `vct` for 500 MHz, macro extracted whole | band chosen at the corner | 0.245 | 0.266 | 0.268 | V | 0.2 to 0.5 (own row) |
+| Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.76 | 14.99 | 16.31 | % | 10 or more |
+| Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.15 | 10.06 | 11.14 | % | 2 or more |
+| Tuning gain | at 500 MHz | 253.8 | 289.0 | 334.7 | MHz/V | |
+| Supply pushing | 1.08 to 1.32 V at fixed band and `vct` | 0.84 | 0.84 | 2.09 | % | 4 at most |
+| Supply ripple sensitivity | 5 mV peak at 5 MHz on vdd | 3.50 | 4.92 | 31.6 | %/V | 40 at most, 6.5 at tt and ff_hot (own rows) |
+| Power | 500 MHz | 0.544 | 0.707 | 0.968 | mW | 0.8 at most, tt |
+| Supply current, running | band 3, `vct` 0.35 V | 499 | 594 | 747 | uA | |
+| Supply current, disabled | `en` low | 0.0014 | 0.054 | 2.09 | uA | 5 at most (own row) |
+| Output swing | share of vdd | 101.7 | 103.1 | 105.2 | % | 90 or more |
+| Duty cycle | band 3, `vct` 0.35 V | 48.4 | 49.1 | 49.5 | % | |
+| Rise time, 10 to 90 % | at the load | 90.2 | 105.5 | 139.2 | ps | |
+| Fall time, 90 to 10 % | at the load | 161.5 | 179.0 | 258.9 | ps | |
+| First clock edge after enable | full swing from the first cycle | 0.480 | 0.595 | 0.885 | us | 2 at most |
+| First high pulse of `clk_out` | after enable | 0.74 | 0.85 | 0.85 | ns | 2 at most (own row) |
+| Settling from enable | period within 2 % | 0.480 | 0.696 | 1.069 | us | 2 at most (own row) |
+| First clock edge, mismatch | ten samples | 0.578 | | 0.606 | us | 2 at most (own row) |
+| First high pulse, mismatch | ten samples | 0.82 | | 0.88 | ns | 2 at most (own row) |
+| Settling from enable, mismatch | period within 2 %, ten samples | 0.578 | | 0.771 | us | 2 at most (own row) |
+| Bias settling from a supply ramp | 1 us and 20 us ramps, `en` high | 0.015 | 0.015 | 0.568 | us | 2 at most |
+| Bias settling from a supply ramp | ff, 105 C, 1.08 V | | | 0.840 | us | 2 at most (own row) |
+| Phase noise, estimate | 1 MHz offset from 500 MHz | -103.8 | -102.7 | -102.2 | dBc/Hz | -93 at most, -100 at tt (stretch) |
+| Figure of merit, estimate | on macro power | -159.0 | -158.2 | -157.2 | dBc/Hz | -157 at tt (stretch) |
+| Model frequency error | held-out points, tt | | 0.26 | | % | 3 at most |
 
 The frequency at band 3 and `vct` 0.35 V spreads from 428 to 650 MHz over
 the corners, and the bands bring 500 MHz back into the tuning range at each
@@ -109,10 +110,10 @@ same run.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 406 | 349 | 299 | 262 | 231 | 206 | 184 | 167 |
-| ss_cold | 301 | 261 | 229 | 206 | 180 | 162 | 145 | 132 |
-| ss_cold_bcs | 406 | 347 | 301 | 266 | 237 | 210 | 191 | 173 |
-| ff_hot | 567 | 476 | 408 | 354 | 308 | 272 | 240 | 214 |
+| tt | 409 | 348 | 300 | 262 | 231 | 206 | 184 | 166 |
+| ss_cold | 304 | 266 | 232 | 208 | 183 | 165 | 147 | 133 |
+| ss_cold_bcs | 407 | 350 | 307 | 268 | 239 | 213 | 193 | 174 |
+| ff_hot | 564 | 474 | 405 | 351 | 306 | 270 | 239 | 214 |
 
 The varactors stop tuning near `vct` 0.5 V (0.4 V at ss_cold, read on the
 0.1 V grid of the tuning table), so the flat part of each curve above it is
@@ -136,18 +137,71 @@ same run.
 
 | Path (dBc/Hz at 1 MHz) | tt | ss_cold | ss_cold_bcs | ff_hot |
 |---|---|---|---|---|
-| Ring devices | -107.7 | -108.7 | -108.5 | -106.9 |
-| Current source | -105.4 | -104.2 | -106.8 | -106.7 |
-| Bias and filters | -110.6 | -110.9 | -109.5 | -109.3 |
-| Buffer | -175.5 | -172.9 | -178.4 | -177.3 |
-| Macro noise on `vct` | -164.2 | -167.1 | -169.3 | -165.8 |
-| Total | -102.6 | -102.3 | -103.4 | -102.7 |
+| Ring devices | -107.8 | -109.0 | -108.4 | -106.9 |
+| Current source | -104.5 | -103.4 | -106.0 | -105.9 |
+| Bias and filters | -116.1 | -117.3 | -116.3 | -114.5 |
+| Buffer | -175.4 | -173.0 | -178.4 | -177.1 |
+| Macro noise on `vct` | -164.4 | -166.8 | -168.7 | -159.4 |
+| Total | -102.7 | -102.2 | -103.8 | -103.0 |
 
 The loop filter's resistors and the bench's drivers are not counted, because
 their noise belongs to the PLL. The current source and the ring devices carry
-most of the noise at every corner.
+most of the noise at every corner. Since the ring source runs with a wider
+drain-source voltage (see Supply ripple), its own noise is about 1 dB higher
+and the bias's noise reaches the ring about 6 dB lower than before, so the
+total moved by less than 0.5 dB.
 
 ![ISF of node 1 and of the rail](isf.png)
+
+## Supply ripple
+
+The buck converters on the same chip leave ripple on vdd at their switching
+frequency of 1 to 5 MHz and its harmonics. The ripple modulates the
+frequency, which puts a sideband on each side of the carrier at the ripple
+frequency and gives the PWM counters a deterministic jitter. The `ripple`
+bench finds the 500 MHz point as `op500` does, puts a 5 mV peak sine on the
+macro's vdd (the standard cells' supply stays clean), and fits the period of
+every cycle of `clk_out` over two ripple periods to a mean, a slow drift
+and a sine and cosine at the ripple frequency. The table gives the peak
+deviation per volt of ripple at 5 MHz from the CI run of commit c8d9aee,
+and the sidebands that a 10 mV peak-to-peak ripple gives
+(20 log(deviation / 2 f_ripple)).
+
+| Corner | Band | Deviation for 5 mV peak | Per volt of ripple | Sidebands, 10 mV peak to peak | Phase against the ripple |
+|---|---|---|---|---|---|
+| tt | 3 | 123.2 kHz | 4.92 %/V | -38.2 dBc | 30 deg |
+| ss_cold | 0 | 266.4 kHz | 10.6 %/V | -31.5 dBc | 29 deg |
+| ss_cold_bcs | 4 | 790.8 kHz | 31.6 %/V | -22.0 dBc | 9 deg |
+| ff_hot | 6 | 87.9 kHz | 3.50 %/V | -41.1 dBc | 31 deg |
+
+The frequency rises with vdd at every corner. For the same deviation a
+lower ripple frequency gives larger sidebands, by 14 dB at 1 MHz. At
+ss_cold_bcs the ring source and its cascode share only 0.27 V at 600 uA and
+neither is saturated, so that corner is far worse than the others. Filter
+vdd locally or keep the converter's ripple low where the macro must run
+cold with bcs passives.
+
+`make ripple` sweeps the ripple frequency at one corner. The table and the
+plot come from `make ripple` of commit af078b6 at tt and at ss_cold_bcs, the
+worst corner, on the drawn leaves with merged fingers, with three ripple
+periods from 0.5 MHz up, two at 0.2 MHz and one at 0.1 MHz.
+
+| Ripple frequency (MHz) | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 |
+|---|---|---|---|---|---|---|---|
+| tt, %/V | 3.95 | 4.07 | 4.21 | 4.24 | 4.29 | 4.85 | 6.30 |
+| tt, phase (deg) | -2 | 3 | 5 | 7 | 13 | 29 | 45 |
+| ss_cold_bcs, %/V | 31.5 | 30.8 | 31.1 | 31.1 | 31.1 | 31.6 | 33.0 |
+| ss_cold_bcs, phase (deg) | -3 | 0 | 1 | 2 | 4 | 9 | 17 |
+
+Below 2 MHz the sensitivity is flat and nearly in phase with the ripple.
+Above 2 MHz a share that leads the ripple grows (45 degrees at 10 MHz at
+tt), as a capacitive coupling would give; its path was not traced. The
+static pushing at tt (0.84 % over 0.24 V, 3.5 %/V) is lower than the
+0.1 MHz figure, because below the filters' corners (about 4 kHz on `pgate`
+and 40 kHz on `pcas`) the source's gates follow the bias, which corrects part
+of the change.
+
+![Supply ripple sensitivity against ripple frequency](ripple.png)
 
 ## Start-up
 
@@ -155,10 +209,10 @@ most of the noise at every corner.
 
 After `en` rises, `clk_out` stays low while the bias starts and its driver
 brings `pgate` to its final value. The bias then releases the ring, and the
-first edge of `clk_out` comes 0.58 us after enable at tt (0.86 us at
+first edge of `clk_out` comes 0.59 us after enable at tt (0.88 us at
 ss_cold). The first cycle runs at full current, so its high pulse lasts
-0.88 ns. The period is within 2 % of its final value 0.73 us after enable
-at tt and 1.05 us at ss_cold, as the bias's cascode filter settles.
+0.85 ns. The period is within 2 % of its final value 0.70 us after enable
+at tt and 1.07 us at ss_cold, as the bias's cascode filter settles.
 
 ## Model
 
@@ -171,17 +225,17 @@ jitter of half the per-period variance that the phase-noise estimate gives.
 the run named in its first line, with the run's phase noise and the first
 rising edge of `clk_out` after enable. The model bench compares the model
 with the extracted transistors at `vct` 0.25 and 0.45 V in every band,
-points that the fit did not use. In the sign-off run of commit 6e3719c the
-largest error is 0.61 %, with the parameters of the run before. The committed
-parameters are fitted to that run.
+points that the fit did not use. The committed parameters are fitted to the
+sign-off run of commit aabfb64, whose figures the CI run of commit c8d9aee
+repeats, and with them the largest error is 0.26 %.
 
 | Model parameter | Value |
 |---|---|
-| Band 0 frequency above the knee (`K`) | 692.5 MHz |
+| Band 0 frequency above the knee (`K`) | 692.3 MHz |
 | One band step (`C_UNIT`) | 0.0918 of C0 |
 | Varactor knee (`KNEE`) | 0.51 V |
-| Phase noise at 1 MHz (`L_DBC`) | -102.6 dBc/Hz |
-| First rising edge after enable (`T_START`) | 0.580 us |
+| Phase noise at 1 MHz (`L_DBC`) | -102.7 dBc/Hz |
+| First rising edge after enable (`T_START`) | 0.595 us |
 
 ## Layout
 

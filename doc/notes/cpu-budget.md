@@ -117,3 +117,17 @@ The sign-off run of commit 6e3719c, with the merged leaves, took
 23.0 minutes on 8 cores and 164 CPU-minutes. The longest paths were the
 `pnoise` bench (four corners side by side) and `startup_short` with its ten
 samples.
+
+## Ripple bench
+
+The `ripple` bench added four runs of the 500 MHz search and 620 ns at a
+20 ps step, about 4 CPU-minutes a corner. The clean-clone CI run of commit
+928855c took 31.0 minutes on 8 cores and 222 CPU-minutes, against 25.6
+minutes for commit db4d2fa, because the ripple runs were queued after
+`pnoise` and finished beside `startup_short`'s samples. In CI the bench now
+fits two ripple periods at 5 MHz instead of three (`make ripple` keeps three
+from 0.5 MHz up), and `.ci/run` runs the measurement tests (about 50
+seconds on one core) beside the sign-off run instead of ahead of it. The
+CI run of commit c8d9aee still took 31.3 minutes and 233 CPU-minutes. The
+search's two supply-pushing runs now sit in their own file, which only
+`op500` includes, so `ripple` and `macro_op500` skip them.

@@ -13,3 +13,8 @@ The first `make ripple` sweep ran one ripple period at 0.1 MHz. The run ended
 exactly one period after the 20 ns settling time, so the rising edges after
 the settling time spanned 9.998 us, and the fit refused a window shorter than
 one ripple period. The deck now runs 10 ns past its last ripple period.
+
+The sign-off rows take two ripple periods at 5 MHz, to keep CI within its
+time (see the CPU budget note). At tt the 5 MHz figure read 4.83 %/V over
+three periods in the sign-off run of commit aabfb64 and 4.92 %/V over two
+in the CI run of commit c8d9aee.
