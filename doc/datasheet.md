@@ -62,7 +62,8 @@ All figures come from the CI run of commit c8d9aee on a clean clone
 (`.ci/run`, which runs `signoff run signoff/cartune.toml`), at the four
 corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V,
-105 C, bcs passives). Each simulates the drawn bias, ring and buffer as extracted (capacitance only).
+105 C, bcs passives). Each simulates the drawn bias, ring and buffer as
+extracted (capacitance only).
 Min and max are taken over the four corners, typical is tt. Mismatch rows
 use ten fixed-seed samples at tt. `clk_out` drives four sg13g2_buf_4 inputs
 and 20 fF of wire.

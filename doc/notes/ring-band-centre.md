@@ -66,3 +66,9 @@ more, and band 6 at 0.245 to 0.281 V. Neither end of the band range is
 used up in any sample, and the lowest `vct` keeps 44.5 mV to the 0.2 V
 limit. A larger bank unit would widen the steps between bands, which the
 9 % overlap allows, but no sample needs it.
+
+The first cut of `make coverage` stopped with an error although every search
+had run. `signoff sim` judges all of the search's rows at the corners that
+it is given, and the power row, which holds at tt alone, missed at ff_hot.
+The target now prints that status and the missed rows, and judges the reach
+from the runs' own figures, failing when a run or a sample is missing.
