@@ -910,3 +910,234 @@ proc ::cartune::ripple_fit {edges rippleFrequency} {
     return [dict create mean $mean deviation $deviation phase $phase \
         drift [expr {$slope / $half}] residual [expr {sqrt($squares / [llength $frequencies])}]]
 }
+
+# Records of a SPICE netlist, lower case, with continuation lines joined
+proc ::cartune::netlist_records {text} {
+    set records {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub -all {\s*=\s*} $line = line
+        if {[string index $line 0] eq "+"} {
+            if {[llength $records] == 0} {
+                error "netlist: a continuation line comes first"
+            }
+            lset records end "[lindex $records end] [string range $line 1 end]"
+        } else {
+            lappend records $line
+        }
+    }
+    return $records
+}
+
+# Devices under one instance, each a dict of name, model and terminal nodes
+#
+# The instance is a deck's line (xdut n1 n2 ... cell). An X line whose
+# subcircuit the netlist defines is expanded, and any other X line is a
+# device of the kit. Lines of other kinds are the extraction's wiring
+# capacitors and are left out. Nodes are named as ngspice flattens them
+# (xdut.x1.net), with the instance's own nodes as given and 0 as ground.
+proc ::cartune::spice_devices {text instance} {
+    set ports {}
+    set lines {}
+    set current ""
+    foreach record [netlist_records $text] {
+        set fields [regexp -all -inline {\S+} $record]
+        switch -- [lindex $fields 0] {
+            .subckt {
+                if {$current ne ""} {
+                    error "netlist: .subckt [lindex $fields 1] opens inside $current"
+                }
+                set current [lindex $fields 1]
+                dict set ports $current {}
+                dict set lines $current {}
+                foreach field [lrange $fields 2 end] {
+                    if {[string first = $field] >= 0 || $field eq "params:"} break
+                    dict lappend ports $current $field
+                }
+            }
+            .ends {
+                if {$current eq ""} {
+                    error "netlist: .ends without .subckt"
+                }
+                set current ""
+            }
+            default {
+                if {$current ne "" && [string index [lindex $fields 0] 0] eq "x"} {
+                    dict lappend lines $current $fields
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "netlist: .subckt $current has no .ends"
+    }
+    set cells [dict create ports $ports lines $lines]
+
+    set fields [regexp -all -inline {\S+} [string tolower $instance]]
+    if {[llength $fields] < 3} {
+        error "netlist: '$instance' is not an instance line"
+    }
+    set devices {}
+    expand_cell $cells [lindex $fields 0] [lindex $fields end] [lrange $fields 1 end-1] devices
+    if {[llength $devices] == 0} {
+        error "netlist: [lindex $fields end] holds no device"
+    }
+    return $devices
+}
+
+# Expand one instance of a subcircuit into the devices list of the caller
+proc ::cartune::expand_cell {cells path cell nodes devicesName} {
+    upvar 1 $devicesName devices
+    if {![dict exists $cells ports $cell]} {
+        error "netlist: no subcircuit $cell for $path"
+    }
+    set ports [dict get $cells ports $cell]
+    if {[llength $ports] != [llength $nodes]} {
+        error "netlist: $path gives [llength $nodes] nodes to $cell, which has [llength $ports] ports"
+    }
+    set map [dict create 0 0]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    foreach fields [dict get $cells lines $cell] {
+        set terminals {}
+        foreach field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} break
+            lappend terminals $field
+        }
+        if {[llength $terminals] < 3} {
+            error "netlist: '[join $fields]' in $cell has fewer than two nodes"
+        }
+        set model [lindex $terminals end]
+        set named {}
+        foreach node [lrange $terminals 0 end-1] {
+            lappend named [expr {[dict exists $map $node] ? [dict get $map $node] : "$path.$node"}]
+        }
+        set name "$path.[lindex $fields 0]"
+        if {[dict exists $cells ports $model]} {
+            expand_cell $cells $name $model $named devices
+        } else {
+            lappend devices [dict create name $name model $model nodes $named]
+        }
+    }
+}
+
+# Vectors of an ngspice binary raw file of real values, by name
+proc ::cartune::read_raw {path} {
+    set data [read_file $path binary]
+    set start [string first "Binary:\n" $data]
+    if {$start < 0} {
+        error "raw file $path: not a binary raw file"
+    }
+    set header [split [string trimright [string range $data 0 [expr {$start - 1}]] \n] \n]
+    set data [string range $data [expr {$start + 8}] end]
+    set count ""
+    set points ""
+    set names {}
+    set listing 0
+    foreach line $header {
+        if {$listing} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 3 || [lindex $fields 0] != [llength $names]} {
+                error "raw file $path: garbled variable line '$line'"
+            }
+            lappend names [lindex $fields 1]
+            continue
+        }
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags] && [string trim $flags] ne "real"} {
+            error "raw file $path: flags '[string trim $flags]', only real values are read"
+        }
+        regexp {^No\. Variables:\s*(\d+)} $line -> count
+        regexp {^No\. Points:\s*(\d+)} $line -> points
+        if {$line eq "Variables:"} {
+            set listing 1
+        }
+    }
+    if {$count eq "" || $points eq "" || $count != [llength $names] || $count == 0} {
+        error "raw file $path: the header lists [llength $names] variables against '$count'"
+    }
+    if {[string length $data] != 8 * $count * $points} {
+        error "raw file $path: [string length $data] bytes of values, expected [expr {8 * $count * $points}]"
+    }
+    binary scan $data q* values
+    set result {}
+    set index 0
+    foreach name $names {
+        set column {}
+        for {set k $index} {$k < [llength $values]} {incr k $count} {
+            lappend column [lindex $values $k]
+        }
+        dict set result $name $column
+        incr index
+    }
+    return $result
+}
+
+# Largest voltage between two terminals of any device, from a time on
+#
+# The waves are a dict of vectors as read_raw gives them, with time and
+# v(node) for every node but ground. The dict returned holds volts, the
+# device, its model, the two nodes and the time of the peak.
+proc ::cartune::terminal_peak {devices waves start} {
+    if {![dict exists $waves time]} {
+        error "terminal peak: the waves have no time"
+    }
+    set kept {}
+    set index 0
+    foreach t [dict get $waves time] {
+        if {$t >= $start} {
+            lappend kept $index
+        }
+        incr index
+    }
+    if {[llength $kept] < 2} {
+        error "terminal peak: fewer than two points from $start s on"
+    }
+    set times [lmap k $kept {lindex [dict get $waves time] $k}]
+
+    # take each node's samples once
+    set samples [dict create 0 [lrepeat [llength $kept] 0.0]]
+    foreach device $devices {
+        foreach node [dict get $device nodes] {
+            if {[dict exists $samples $node]} continue
+            if {![dict exists $waves v($node)]} {
+                error "terminal peak: no wave for node $node of [dict get $device name]"
+            }
+            set wave [dict get $waves v($node)]
+            dict set samples $node [lmap k $kept {lindex $wave $k}]
+        }
+    }
+
+    # take each pair of nodes once, keeping the first device at the peak
+    set best [dict create volts -1.0]
+    set pairs [dict create]
+    foreach device $devices {
+        set nodes [lsort -unique [dict get $device nodes]]
+        foreach a $nodes {
+            foreach b $nodes {
+                if {[string compare $a $b] >= 0} continue
+                if {![dict exists $pairs $a,$b]} {
+                    set peak 0.0
+                    set when [lindex $times 0]
+                    foreach x [dict get $samples $a] y [dict get $samples $b] t $times {
+                        if {abs($x - $y) > $peak} {
+                            set peak [expr {abs($x - $y)}]
+                            set when $t
+                        }
+                    }
+                    dict set pairs $a,$b [list $peak $when]
+                }
+                lassign [dict get $pairs $a,$b] peak when
+                if {$peak > [dict get $best volts]} {
+                    set best [dict create volts $peak device [dict get $device name] \
+                        model [dict get $device model] nodes [list $a $b] time $when]
+                }
+            }
+        }
+    }
+    if {[dict get $best volts] < 0} {
+        error "terminal peak: no device has two distinct nodes"
+    }
+    return $best
+}

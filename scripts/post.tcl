@@ -154,6 +154,29 @@ proc post_startup_short {} {
     post_startup
 }
 
+# Whole drawn macro: largest voltage across two terminals of any device
+proc post_macro_op500 {} {
+    if {![info exists ::env(SIGNOFF_NETLIST)]} {
+        error "SIGNOFF_NETLIST is not set"
+    }
+    set instance ""
+    foreach line [split [::cartune::read_file benches/fixture.spice] \n] {
+        if {[regexp -nocase {^\s*xdut\s} $line]} {
+            set instance $line
+        }
+    }
+    if {$instance eq ""} {
+        error "benches/fixture.spice has no xdut line"
+    }
+    set devices [::cartune::spice_devices [::cartune::read_file $::env(SIGNOFF_NETLIST)] $instance]
+    set waves [::cartune::read_raw [file join [folder] terminals.raw]]
+    set peak [::cartune::terminal_peak $devices $waves 20e-9]
+    puts [format "post macro_op500: %d devices, largest %.4g V between %s and %s of %s (%s) at %.3f ns" \
+        [llength $devices] [dict get $peak volts] {*}[dict get $peak nodes] [dict get $peak device] \
+        [dict get $peak model] [expr {[dict get $peak time] / 1e-9}]]
+    report terminal_max_v [dict get $peak volts]
+}
+
 set bench [lindex $argv 0]
 if {[info procs post_$bench] eq ""} {
     puts stderr "post: unknown bench '$bench'"
