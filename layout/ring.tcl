@@ -11,6 +11,7 @@ foreach role [array names size] {
 }
 set cap_size [size_dict $load_cap]
 set res_size [size_dict $load_res]
+set divider_size [size_dict $divider_res]
 
 # Start the cell
 puts "ring: loading sizes"
@@ -106,10 +107,19 @@ set load_well_y1 [expr {$vdd_tie_y1 + 0.4}]
 set lane_pitch 1.3
 set lane_y0 [expr {$load_well_y1 + 1.2}]
 set rail_y(r3) [expr {$lane_y0 + 3 * $lane_pitch + 1.0}]
+# The far_bias strap runs just under r3, where its via landings clear the rail's metal1
+set far_strap_y [expr {$rail_y(r3) - 0.42}]
 # The load capacitor sits over the P inverter, so the out riser ends at its drains
 set cap_y [expr {$inv_p_y + $inv_p_w / 2.0}]
 set cap_x [expr {$x_out + 0.9 + $cap_plate / 2.0}]
 set x_far [expr {$cap_x - $cap_plate / 2.0 + 0.9}]
+
+# Stack the divider lanes below the bottom rail
+set divider_lanes [expr {2 * [dict get $divider_size series]}]
+for {set lane 0} {$lane < $divider_lanes} {incr lane} {
+    set divider_y($lane) [expr {$rail_y(r0) - 1.0 - $lane * $lane_pitch}]
+}
+set divider_bottom [expr {$divider_y([expr {$divider_lanes - 1}]) - 0.4}]
 
 # Draw one stage tile; a dummy ties every terminal to its supply
 proc stage_tile {tx stage} {
@@ -302,7 +312,7 @@ for {set position 1} {$position < $tile_count - 1} {incr position} {
     set strap_mid [expr {([dict get $load(nmos) gy] + [dict get $load(pmos) gy]) / 2.0}]
     vias $far_x $strap_mid 1 2
 
-    # Run the resistor along its own lane to vss
+    # Run the resistor along its own lane to the far_bias strap
     set lane_y [expr {$lane_y0 + $lane * $lane_pitch}]
     if {$lane < 2} {
         set res_x [expr {$far_x + $res_half}]
@@ -316,7 +326,9 @@ for {set position 1} {$position < $tile_count - 1} {incr position} {
     set res_right [expr {max($res_right, $res_x + $res_half)}]
     set res_left [expr {min($res_left, $far_end - 0.3)}]
     vias $far_x $lane_y 1 2
-    vbar metal1 $far_end [expr {$lane_y - 0.2}] [expr {$rail_y(r3) + 0.3}] 0.26
+    vbar metal1 $far_end [expr {$lane_y - 0.2}] $far_strap_y 0.26
+    vias $far_end $far_strap_y 1 2
+    lappend far_ends $far_end
     # Drop onto the bottom plate clear of the drain strap below it
     set far_y [expr {$cap_y + 2.4}]
     vbar metal2 $far_x [expr {$far_y - 0.2}] [expr {$lane_y + 0.2}] 0.3
@@ -328,6 +340,53 @@ for {set position 1} {$position < $tile_count - 1} {incr position} {
 tie p $res_left 0.3 $rail_y(r3) [expr {$rail_y(r3) + $rail_h}]
 rect nwell -0.6 $load_well_y0 [expr {$row_right + 0.6}] $load_well_y1
 tie n -0.3 [expr {$row_right + 0.3}] $vdd_tie_y0 $vdd_tie_y1
+
+# Draw the far plate divider below the bottom rail
+# Each resistor runs out along one lane and back along the next, which brings
+# both of its ends to the right. The vdd and far_bias lines come down the free
+# column beside the tiles there.
+puts "ring: placing far plate divider"
+if {$divider_lanes % 4} {
+    error "ring: the divider resistors need an even segment count to end at the right"
+}
+set divider_params [dict merge [sg13g2::rhigh_defaults] [dict create \
+    w [dict get $divider_size w] l [dict get $divider_size l] guard 0 bar 0 vias 0 doports 1]]
+catch {set divider_params [sg13g2::rhigh_check $divider_params]}
+set divider_cell [magic::gencell_makecell sg13g2::rhigh {*}$divider_params]
+load $divider_cell
+findlabel R1
+set divider_half [lindex [box values] 1]
+load cartune_ring
+set divider_right [expr {$row_right + 2.6}]
+set divider_left [expr {$divider_right - 2 * $divider_half}]
+for {set lane 0} {$lane < $divider_lanes} {incr lane} {
+    box values 0 0 0 0
+    getcell $divider_cell 90 child 0 0 parent [snap [expr {$divider_right - $divider_half}]] [snap $divider_y($lane)]
+}
+for {set lane 0} {$lane < $divider_lanes - 1} {incr lane} {
+    set x [expr {$lane % 2 ? $divider_right : $divider_left}]
+    vbar metal1 $x [expr {$divider_y([expr {$lane + 1}]) - 0.2}] [expr {$divider_y($lane) + 0.2}] 0.26
+}
+
+# Feed the top end from the load well tie
+set vdd_link_y [expr {($vdd_tie_y0 + $vdd_tie_y1) / 2.0}]
+set x_tie_end [expr {$row_right - 0.1}]
+vias $divider_right $divider_y(0) 1 2
+vias $x_tie_end $vdd_link_y 1 2
+vbar metal2 $divider_right [expr {$divider_y(0) - 0.2}] [expr {$vdd_link_y + 0.15}] 0.3
+hbar metal2 [expr {$x_tie_end - 0.15}] [expr {$divider_right + 0.15}] $vdd_link_y 0.3
+
+# Take the middle of the divider up to the far_bias strap
+set x_far_bias [expr {$divider_right + 0.8}]
+set middle [expr {$divider_lanes / 2}]
+set middle_y [expr {($divider_y([expr {$middle - 1}]) + $divider_y($middle)) / 2.0}]
+hbar metal1 [expr {$divider_right - 0.13}] [expr {$x_far_bias + 0.13}] $middle_y 0.26
+vias $x_far_bias $middle_y 1 2
+vbar metal2 $x_far_bias [expr {$middle_y - 0.2}] [expr {$far_strap_y + 0.15}] 0.3
+
+# Join the far ends and the divider under the vss rail
+set far_ends [lsort -real $far_ends]
+hbar metal2 [expr {[lindex $far_ends 0] - 0.2}] [expr {max([lindex $far_ends end] + 0.2, $x_far_bias + 0.15)}] $far_strap_y 0.3
 
 # Size the end block
 set logic_pitch 2.0
@@ -397,6 +456,7 @@ foreach {net input} {bk0 band0 bk1 band1 bk2 band2 enb en} {
     }
     vbar metal2 $drain_x [expr {$n_mid - 0.2}] [expr {$top + 0.2}] 0.4
     set enb_x $drain_x
+    set enb_n_mid $n_mid
     incr column
 }
 
@@ -484,14 +544,15 @@ foreach feed $feed_rows {
     lappend feed_mids [expr {($y0 + $top) / 2.0}]
 }
 set logic_tie_mid [expr {($logic_tie_y0 + $logic_tie_y1) / 2.0}]
-rect metal3 $bus_x0 [expr {$logic_tie_mid - 0.3}] $bus_x1 [lindex $feed_rows end 1]
+
+# Run the bus down to the core's bottom edge, where the macro feeds vdd into it
+rect metal3 $bus_x0 $divider_bottom $bus_x1 [lindex $feed_rows end 1]
 
 # Tie the band drivers to the bus
 hbar metal1 [expr {$x_vdd - 0.13}] [expr {$block_x0 + 0.5}] $logic_tie_mid 0.4
 vias $x_vdd $logic_tie_mid 1 3
 
 # Join the end block straps
-set vdd_link_y [expr {($vdd_tie_y0 + $vdd_tie_y1) / 2.0}]
 set vrail_link_y [expr {($vrail_tie_y0 + $vrail_tie_y1) / 2.0}]
 vbar metal2 $x_pgate [expr {[lindex $src_gates 0] - 0.2}] [expr {[lindex $src_gates end] + 0.2}] 0.3
 vbar metal2 $x_pcas [expr {[lindex $cas_gates 0] - 0.2}] [expr {[lindex $cas_gates end] + 0.2}] 0.3
@@ -522,8 +583,8 @@ foreach net [array names strap_y] {
 # Close a vss guard ring around the core
 puts "ring: drawing guard ring"
 set core_x0 [expr {$bus_x0 - 0.3}]
-set core_y0 [expr {$rail_y(r0) - 0.2}]
-set core_x1 [expr {max($row_right + 0.6, $res_right + 0.5)}]
+set core_y0 [expr {min($rail_y(r0) - 0.2, $divider_bottom)}]
+set core_x1 [expr {max($row_right + 0.6, $res_right + 0.5, $x_far_bias + 0.5)}]
 set core_y1 [expr {max($end_well_y1, $rail_y(r3) + $rail_h)}]
 set ring_x0 [expr {$core_x0 - 1.2}]
 set ring_y0 [expr {$core_y0 - 1.2}]
@@ -531,6 +592,14 @@ set ring_x1 [expr {$core_x1 + 1.2}]
 set ring_y1 [expr {$core_y1 + 1.2}]
 set ring_w 0.6
 guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_w
+
+# Take the divider's low end to enb under the lanes
+set low_y $divider_y([expr {$divider_lanes - 1}])
+set enb_route_y [expr {$low_y - 0.7}]
+vias $divider_right $low_y 1 2
+vbar metal2 $divider_right [expr {$enb_route_y - 0.15}] [expr {$low_y + 0.2}] 0.3
+hbar metal2 [expr {$enb_x - 0.2}] [expr {$divider_right + 0.15}] $enb_route_y 0.3
+vbar metal2 $enb_x [expr {$enb_route_y - 0.15}] $enb_n_mid 0.4
 
 # Drop the logic inputs and vct to the bottom edge on metal4
 set y_edge [expr {$ring_y0 + 0.1}]

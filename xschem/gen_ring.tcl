@@ -75,6 +75,24 @@ proc rhigh {name x y top bottom bulk sz reason} {
     note [expr {$x - 60}] [expr {$y + 45}] $reason
 }
 
+# Equal rhigh segments in series, named NAME_1..NAME_N as drawn
+proc rhigh_chain {name x y top bottom bulk sz reason} {
+    set count 1
+    set segment {}
+    foreach item $sz {
+        if {[string match series=* $item]} {
+            set count [string range $item 7 end]
+        } else {
+            lappend segment $item
+        }
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        set end [expr {$k == $count ? $bottom : "[string tolower $name]_$k"}]
+        rhigh ${name}_$k [expr {$x + ($k - 1) * 150}] $y $top $end $bulk $segment $reason
+        set top $end
+    }
+}
+
 proc write_file {name text} {
     global here
     set f [open [file join $here $name] w]
@@ -176,10 +194,14 @@ foreach k {1 2 3 4 5} {
 set x -600
 foreach node {n2 n3 n4 n5} {
     cmim CL_$node $x 0 $node far_$node $load_cap "copy of buffer coupling cap"
-    rhigh RL_$node [expr {$x + 100}] 100 far_$node vss vss $load_res "holds far plate, high R"
+    rhigh RL_$node [expr {$x + 100}] 100 far_$node far_bias vss $load_res "holds far plate, high R"
     mos n ML_N_$node $x 200 vss far_$node vss vss $size(load_n) "copy of buffer input NMOS"
     mos p ML_P_$node [expr {$x + 150}] 200 vdd far_$node vdd vdd $size(load_p) "copy of buffer input PMOS"
     incr x 400
 }
+
+# Add the far plate divider
+rhigh_chain RB_VDD 1000 0 vdd far_bias vss $divider_res "holds the dummy far plates at mid-supply"
+rhigh_chain RB_ENB 1000 200 far_bias enb vss $divider_res "low end on enb, off while disabled"
 
 write_file cartune_ring.sch "$version\nG {}\nK {}\nV {}\nS {}\nE {}\n$body"

@@ -16,3 +16,7 @@ array set size {
 }
 set load_cap {w=5u l=5u}
 set load_res {w=0.5u l=40u}
+
+# Far plate divider, each side two segments in series
+# The far plates carry no DC, so the divider can be weak: about 1 uA at 1.2 V.
+set divider_res {w=0.5u l=100u series=2}
