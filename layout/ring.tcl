@@ -252,16 +252,22 @@ foreach stage {1 2 3 4 5} {
     vias $to $y 1 3
 }
 
+# Make a straight rhigh cell and read half its length
+proc rhigh_lane_cell {size} {
+    set params [dict merge [sg13g2::rhigh_defaults] [dict create \
+        w [dict get $size w] l [dict get $size l] guard 0 bar 0 vias 0 doports 1]]
+    catch {set params [sg13g2::rhigh_check $params]}
+    set cell [magic::gencell_makecell sg13g2::rhigh {*}$params]
+    load $cell
+    findlabel R1
+    set half [lindex [box values] 1]
+    load cartune_ring
+    return [list $cell $half]
+}
+
 # Draw the dummy loads beside their own stages
 puts "ring: placing dummy loads"
-set res_params [dict merge [sg13g2::rhigh_defaults] [dict create \
-    w [dict get $res_size w] l [dict get $res_size l] guard 0 bar 0 vias 0 doports 1]]
-catch {set res_params [sg13g2::rhigh_check $res_params]}
-set res_cell [magic::gencell_makecell sg13g2::rhigh {*}$res_params]
-load $res_cell
-findlabel R1
-set res_half [lindex [box values] 1]
-load cartune_ring
+lassign [rhigh_lane_cell $res_size] res_cell res_half
 # Keep the top plate contact to one TopMetal1 width at the riser side, so the
 # ring node carries no wide TopMetal1 plate over the far plate's margin
 set cap_params [dict merge [sg13g2::cap_cmim_defaults] [dict create \
@@ -349,14 +355,7 @@ puts "ring: placing far plate divider"
 if {$divider_lanes % 4} {
     error "ring: the divider resistors need an even segment count to end at the right"
 }
-set divider_params [dict merge [sg13g2::rhigh_defaults] [dict create \
-    w [dict get $divider_size w] l [dict get $divider_size l] guard 0 bar 0 vias 0 doports 1]]
-catch {set divider_params [sg13g2::rhigh_check $divider_params]}
-set divider_cell [magic::gencell_makecell sg13g2::rhigh {*}$divider_params]
-load $divider_cell
-findlabel R1
-set divider_half [lindex [box values] 1]
-load cartune_ring
+lassign [rhigh_lane_cell $divider_size] divider_cell divider_half
 set divider_right [expr {$row_right + 2.6}]
 set divider_left [expr {$divider_right - 2 * $divider_half}]
 for {set lane 0} {$lane < $divider_lanes} {incr lane} {
