@@ -8,8 +8,9 @@ that covers it. Rows R9 to R11 come from a second reading of the
 architecture, R12 from the first phase-noise run of the whole macro, which
 changed the bias block, R13 to R21 from a reading of the whole macro on
 schematics and of the plan for its layout, model and mismatch runs, and R22
-to R27 from a reading of the plan for the whole drawn macro, and R28 from
-the supply-ripple bench on the drawn macro. Status is as of the last CI
+to R27 from a reading of the plan for the whole drawn macro, R28 from
+the supply-ripple bench on the drawn macro, and R29 from the device voltages
+of the drawn macro. Status is as of the last CI
 signoff run.
 
 .. list-table::
@@ -291,3 +292,9 @@ signoff run.
      - Project rows ``ripple_5mhz`` (every corner) and
        ``ripple_5mhz_warm`` (tt and ff_hot); ``make ripple`` tables at tt
        and ss_cold_bcs in the datasheet.
+   * - R29
+     - Dummy-load far plates on vss swung below ground, so the load PMOS
+       gates saw 1.70 V (ss, -40 C, 1.32 V), above the kit's 1.6 V.
+     - high
+     - An rhigh divider from vdd to ``enb`` holds them at mid-supply.
+     - ``macro_terminal_voltage`` rows in signoff/macro.toml.

@@ -8,7 +8,10 @@ carries an inversion-mode (IMOS) varactor for fine tuning by `vct`, and three
 binary-weighted IMOS banks selected by `band0..band2` cover the process
 spread. A beta-multiplier bias with an rsil resistor sets the 500 uA ring
 current through a 2 MOhm, 20 pF filter, and an AC-coupled self-biased buffer
-turns node 1 into a full-swing clock. After enable the bias's pgate driver
+turns node 1 into a full-swing clock. The other four nodes carry dummy
+copies of the buffer's load, whose coupling plates an rhigh divider holds
+at half the supply, so that every device stays within the kit's 1.6 V
+rating at the 500 MHz point. After enable the bias's pgate driver
 brings the source gate to its final value, and only then does the bias
 release the ring (`ready`), so the first clock cycle already runs at full
 current.
@@ -49,52 +52,55 @@ macro draws on it, so a chip route or stripe stays off the macro.
 
 The datasheet (doc/datasheet.md) gives every figure at the four corners, the
 tuning gain of each band, the phase-noise paths, the supply ripple, the plots
-and the model. The table below comes from the CI run of commit c8d9aee on a
+and the model. The table below comes from the CI run of commit 99770a5 on a
 clean clone (`.ci/run`, which runs `make test` and so `signoff run` on every
 configuration), at the four locked corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 passives), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff,
 1.32 V, 105 C, bcs passives). Every row simulates the drawn bias, ring and
 buffer as extracted by signoff (capacitance only), with identical parallel
 fingers merged into one instance, and the benches' standard-cell driver and
-loads from the kit's layout. Mismatch rows use ten fixed-seed samples at tt.
-The phase noise is an estimate (see below). All five configurations passed
-every row, and both circuit faults and both layout faults were caught. The
-column "Before" gives the run of commit 6e3719c, before the ring source got
-its wider drain-source voltage, and for the ripple rows the ripple bench run
-on that design.
+loads from the kit's layout. The rows of signoff/macro.toml simulate the
+assembled macro extracted whole. Mismatch rows use ten fixed-seed samples at
+tt. The phase noise is an estimate (see below). All five configurations
+passed every row, and both circuit faults and both layout faults were
+caught. The column "Before" gives the CI run of commit c8d9aee, before the
+dummy loads' far plates were held at half the supply, and for the device
+voltage rows the same bench run on that design (commit ac9ddd4).
 
 | Row | Limit | tt | Worst (corner) | Before, tt / worst | Status |
 |---|---|---|---|---|---|
-| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.266 V (band 3) | 0.245 V (ff_hot, band 6) to 0.267 V (ss_cold_bcs, band 4) | 0.265 / 0.262 to 0.358 V | met |
-| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.251 to 0.362 V | 0.251 V (sample 8) | 0.244 to 0.294 V | met |
-| Fine tuning span, worst band | at least 10 % | 14.99 % | 13.76 % (ss_cold) | 14.96 / 13.74 % | met |
-| Overlap of adjacent bands, worst pair | at least 2 % | 10.06 % | 9.15 % (ss_cold) | 10.02 / 9.11 % | met |
-| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.7 dBc/Hz | -102.2 dBc/Hz (ss_cold) | -102.6 / -102.3 dBc/Hz | met |
-| Supply pushing, 1.08 to 1.32 V | at most 4 % | 0.84 % | 2.09 % (ss_cold_bcs) | 1.61 / 2.74 % | met |
-| Full swing after enable | at most 2 us | 0.595 us | 0.885 us (ss_cold) | 0.580 / 0.855 us | met |
-| Macro power at 500 MHz, tt | at most 0.8 mW | 0.707 mW | | 0.710 mW | met |
-| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 523.7 MHz | | 524.0 MHz | met |
+| Vct for 500 MHz, band chosen at each corner | 0.2 to 0.5 V | 0.267 V (band 3) | 0.246 V (ff_hot, band 6) to 0.267 V (ss_cold_bcs, band 4) | 0.266 / 0.245 to 0.267 V | met |
+| Vct for 500 MHz, 10 mismatch samples at tt | 0.2 to 0.5 V | 0.255 to 0.359 V | 0.255 V (sample 8) | 0.251 to 0.362 V | met |
+| Fine tuning span, worst band | at least 10 % | 14.98 % | 13.76 % (ss_cold) | 14.99 / 13.76 % | met |
+| Overlap of adjacent bands, worst pair | at least 2 % | 10.05 % | 9.15 % (ss_cold) | 10.06 / 9.15 % | met |
+| Phase noise at 1 MHz (estimate) | at most -93 dBc/Hz | -102.7 dBc/Hz | -102.2 dBc/Hz (ss_cold) | -102.7 / -102.2 dBc/Hz | met |
+| Supply pushing, 1.08 to 1.32 V | at most 4 % | 0.82 % | 2.07 % (ss_cold_bcs) | 0.84 / 2.09 % | met |
+| Full swing after enable | at most 2 us | 0.595 us | 0.885 us (ss_cold) | 0.595 / 0.885 us | met |
+| Macro power at 500 MHz, tt | at most 0.8 mW | 0.709 mW | | 0.707 mW | met |
+| Frequency at band 3, vct 0.35 V, tt | 450 to 550 MHz | 523.5 MHz | | 523.7 MHz | met |
 | Output swing at the load | at least 90 % of vdd | 103.1 % | 101.7 % (ff_hot) | 103.1 / 101.7 % | met |
-| Bias settling after a supply ramp | at most 2 us | 0.015 us | 0.568 us (ff_hot) | 0.025 / 0.964 us | met |
-| Model frequency error at held-out points, tt | at most 3 % | 0.26 % | | 0.61 % | met |
-| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.840 us | 1.053 us | met |
-| Supply current with en low (own row) | at most 5 uA | 0.054 uA | 2.09 uA (ff_hot) | 0.054 / 2.09 uA | met |
-| Period within 2 % after enable (own row) | at most 2 us | 0.696 us | 1.069 us (ss_cold) | 0.733 / 1.046 us | met |
-| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.578 to 0.606 us | 0.606 us (sample 3) | 0.567 to 0.585 us | met |
-| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.578 to 0.771 us | 0.771 us (sample 8) | 0.664 to 0.787 us | met |
-| First high pulse of clk_out after enable (own row) | at most 2 ns | 0.85 ns | 0.85 ns (tt) | 0.88 / 0.88 ns | met |
-| First high pulse, 10 samples at tt (own row) | at most 2 ns | 0.82 to 0.88 ns | 0.88 ns (sample 10) | 0.85 to 0.90 ns | met |
-| Supply ripple, 5 mV at 5 MHz on vdd (own row) | at most 40 %/V | 4.92 %/V | 31.6 %/V (ss_cold_bcs) | 12.9 / 35.6 %/V | met, goal of 3 %/V missed at tt, ss_cold and ss_cold_bcs |
-| Supply ripple at tt and ff_hot (own row) | at most 6.5 %/V | 4.92 %/V | 4.92 %/V (tt) | 12.9 / 8.9 %/V | met |
-| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.7 dBc/Hz | | -102.6 dBc/Hz | met, difference 0 dB after the fit |
-| First edge that the model holds (own row, goal within 10 % of startup's first rise) | at most 2 us | 0.595 us | | 0.580 us | met, difference 0 after the fit |
-| Drawn bias alone, copy of the ring source (own row, signoff/bias.toml) | 410 to 650 uA | 505.1 uA | 431.1 (ss_cold) to 613.3 uA (ff_hot) | 505.5; 427.4 to 617.4 uA | met |
-| Drawn bias alone, settling of that copy (own row, signoff/bias.toml) | at most 1.25 us | 0.840 us | 1.164 us (ss_cold) | 0.838 / 1.101 us | met |
+| Bias settling after a supply ramp | at most 2 us | 0.015 us | 0.568 us (ff_hot) | 0.015 / 0.568 us | met |
+| Model frequency error at held-out points, tt | at most 3 % | 0.30 % | | 0.26 % | met |
+| Bias settling at ff, 105 C, 1.08 V (own row) | at most 2 us | | 0.840 us | 0.840 us | met |
+| Supply current with en low (own row) | at most 5 uA | 0.055 uA | 2.10 uA (ff_hot) | 0.054 / 2.09 uA | met |
+| Period within 2 % after enable (own row) | at most 2 us | 0.686 us | 1.072 us (ss_cold) | 0.696 / 1.069 us | met |
+| Full swing after enable, 10 samples at tt (own row) | at most 2 us | 0.578 to 0.607 us | 0.607 us (sample 3) | 0.578 to 0.606 us | met |
+| Period within 2 % after enable, 10 samples at tt (own row) | at most 2 us | 0.580 to 0.779 us | 0.779 us (sample 8) | 0.578 to 0.771 us | met |
+| First high pulse of clk_out after enable (own row) | at most 2 ns | 0.85 ns | 0.85 ns (tt) | 0.85 / 0.85 ns | met |
+| First high pulse, 10 samples at tt (own row) | at most 2 ns | 0.81 to 0.87 ns | 0.87 ns (sample 10) | 0.82 to 0.88 ns | met |
+| Supply ripple, 5 mV at 5 MHz on vdd (own row) | at most 40 %/V | 4.83 %/V | 31.5 %/V (ss_cold_bcs) | 4.92 / 31.6 %/V | met, goal of 3 %/V missed at tt, ss_cold and ss_cold_bcs |
+| Supply ripple at tt and ff_hot (own row) | at most 6.5 %/V | 4.83 %/V | 4.83 %/V (tt) | 4.92 / 4.92 %/V | met |
+| Phase noise that the model holds (own row, goal within 0.5 dB of pnoise) | at most -93 dBc/Hz | -102.7 dBc/Hz | | -102.7 dBc/Hz | met, difference 0.001 dB |
+| First edge that the model holds (own row, goal within 10 % of startup's first rise) | at most 2 us | 0.595 us | | 0.595 us | met, difference 0.03 % |
+| Drawn bias alone, copy of the ring source (own row, signoff/bias.toml) | 410 to 650 uA | 505.1 uA | 431.1 (ss_cold) to 613.3 uA (ff_hot) | the same | met |
+| Drawn bias alone, settling of that copy (own row, signoff/bias.toml) | at most 1.25 us | 0.840 us | 1.164 us (ss_cold) | the same | met |
 | Drawn buffer alone, swing, duty and early edges (own rows, signoff/buf.toml) | at least 90 %, 45 to 55 %, none | 100 %, 48.7 %, 0 | 100 %, 46.9 % (ss_cold_bcs), 0 | the same | met |
-| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.644 V (ff_hot) | the same | met |
-| Assembled macro extracted whole, vct for 500 MHz (own row, signoff/macro.toml) | 0.2 to 0.5 V | 0.266 V | 0.245 V (ff_hot) to 0.268 V (ss_cold_bcs) | 0.265; 0.262 to 0.358 V | met |
-| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.7 dBc/Hz | | -102.6 dBc/Hz | met (stretch) |
-| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.2 dBc/Hz | | -158.1 dBc/Hz | met (stretch) |
+| Drawn ring alone, swing of node 1 (own row, signoff/ring.toml) | at least 0.5 V | 0.770 V | 0.643 V (ff_hot) | 0.770 / 0.644 V | met |
+| Assembled macro extracted whole, vct for 500 MHz (own row, signoff/macro.toml) | 0.2 to 0.5 V | 0.266 V | 0.246 V (ff_hot) to 0.268 V (ss_cold_bcs) | 0.266; 0.245 to 0.268 V | met |
+| Assembled macro extracted whole, largest voltage between two device terminals at 500 MHz (own row, signoff/macro.toml) | at most 1.6 V | 1.247 V | 1.364 V (ff_hot) | 1.506 / 1.584 V | met |
+| The same at -40 C and 1.32 V, ss and ff (own row, signoff/macro.toml) | at most 1.6 V | | 1.375 V (ff) | 1.699 V (ss) | met |
+| Phase noise at 1 MHz, tt (stretch) | at most -100 dBc/Hz | -102.7 dBc/Hz | | -102.7 dBc/Hz | met (stretch) |
+| Figure of merit, tt (stretch) | at most -157 dBc/Hz | -158.2 dBc/Hz | | -158.2 dBc/Hz | met (stretch) |
 
 Start-up is slower than with the ring alone would be, on purpose. The ring
 waits for the bias's pgate driver (0.48 to 0.88 us after enable over the
@@ -103,21 +109,21 @@ that its first cycle runs at full current and the first high pulse of
 `clk_out` lasts under 1 ns instead of the 3.7 to 8.2 ns of a ring that starts
 on a rising current (see doc/notes/start-first-pulse.md).
 
-At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.266 V,
-where the macro draws 0.707 mW. The phase-noise estimate at tt splits into
--107.8 dBc/Hz from the ring devices, -104.5 dBc/Hz from the current source and
+At typical the search in `op500` finds 500 MHz in band 3 at `vct` 0.267 V,
+where the macro draws 0.709 mW. The phase-noise estimate at tt splits into
+-107.9 dBc/Hz from the ring devices, -104.5 dBc/Hz from the current source and
 -116.1 dBc/Hz from the bias and its filters, with a tuning gain of
-289 MHz/V.
+291 MHz/V.
 
 ## Supply ripple
 
 The buck converters on the same chip leave ripple on vdd at 1 to 5 MHz and
 their harmonics. The `ripple` bench puts a 5 mV peak sine on the macro's vdd
 at the 500 MHz point and fits the frequency of `clk_out` to the ripple. At
-5 MHz the frequency moves by 4.92 %/V at tt, 3.50 %/V at ff_hot,
-10.6 %/V at ss_cold and 31.6 %/V at ss_cold_bcs (CI run of commit c8d9aee).
-A 10 mV peak-to-peak ripple at 5 MHz then gives sidebands of -38.2 dBc at tt
-and -22.0 dBc at ss_cold_bcs. The ring source runs with 0.26 V across it at
+5 MHz the frequency moves by 4.83 %/V at tt, 3.52 %/V at ff_hot,
+10.6 %/V at ss_cold and 31.5 %/V at ss_cold_bcs (CI run of commit 99770a5).
+A 10 mV peak-to-peak ripple at 5 MHz then gives sidebands of -38.4 dBc at tt
+and -22.1 dBc at ss_cold_bcs. The ring source runs with 0.26 V across it at
 tt, and the bias's timer keeps its gate off the filtered source gate, which
 took the tt figure from 12.9 to under 5 %/V. At ss_cold_bcs the source and
 its cascode share only 0.27 V at 600 uA, so neither saturates. The figure
@@ -144,7 +150,7 @@ with Magic's `lef write -hide`. The picture comes from `layout/render.py`.
 
 | Cell | Size | Area (signoff) | DRC and LVS |
 |---|---|---|---|
-| cartune_ring | 115.16 um x 45.52 um | 5252 um^2 | signoff/ring.toml, clean and matched |
+| cartune_ring | 115.16 um x 50.62 um | 5839 um^2 | signoff/ring.toml, clean and matched |
 | cartune_bias | 331.84 um x 226.12 um | 75086 um^2 | signoff/bias.toml, clean and matched |
 | cartune_buf | 15.31 um x 43.02 um | 661 um^2 | signoff/buf.toml, clean and matched |
 | cartune (macro) | 453.52 um x 226.38 um | 102668 um^2 (from the LEF size) | signoff/macro.toml, clean and matched, LEF checked |
@@ -160,23 +166,26 @@ it, with its coupling capacitor in stage 1's empty load slot, so node 1
 carries the same capacitor contact and bridge as the other four nodes. A
 TopMetal2 comb on the bias's quiet vdd covers the bias's filter and timer
 capacitor arrays. Metal1 bridges join the three vss guard rings. The ring's
-band, enable and vct inputs drop to its bottom edge on Metal4.
+far plate divider runs in four 100 um rhigh lanes below its bottom rail, and
+its low end sits on the ring's enable inverter, so it draws no current while
+`en` is low. The ring's band, enable and vct inputs drop to its bottom edge
+on Metal4.
 
 The wiring below is summed from signoff's extraction of the assembled macro
-(`signoff extract signoff/macro.toml cartune`, capacitance only) at
-commit 6e3719c. Every ring node stays within its 15 fF budget, and the five
-agree within 1.08 fF. In the ring alone, tap carries 14.28 fF and n5
-13.67 fF; the buffer's capacitor contact and the routing above the ring add
+(capacitance only) that the CI run of commit 99770a5 simulated in
+signoff/macro.toml. Every ring node stays within its 15 fF budget, and the
+five agree within 1.08 fF. In the ring alone, tap carries 14.27 fF and n5
+13.66 fF; the buffer's capacitor contact and the routing above the ring add
 0.62 fF and 0.23 fF.
 
 | Node | Wiring in the macro's extraction |
 |---|---|
-| tap (node 1) | 14.90 fF |
-| n2 | 14.76 fF |
-| n3 | 13.82 fF |
-| n4 | 14.78 fF |
-| n5 | 13.90 fF |
-| vrail | 54.38 fF |
+| tap (node 1) | 14.89 fF |
+| n2 | 14.75 fF |
+| n3 | 13.81 fF |
+| n4 | 14.77 fF |
+| n5 | 13.89 fF |
+| vrail | 54.48 fF |
 
 `make layout` also prints the margins of kit rules that the project measures
 with its own script (`layout/rules.tcl`). The figures below come from that

@@ -52,51 +52,54 @@ Choose the band with the PLL open: set `vct` to 0.3 V and take the code
 whose frequency lies nearest 500 MHz. The loop then steers `vct`, which
 lands between 0.24 and 0.27 V at the four corners. Adjacent bands overlap by
 9 % or more, so a code never leaves a gap. The tuning gain at 500 MHz is
-254 to 335 MHz/V, and the loop filter should take it from the table below.
+254 to 333 MHz/V, and the loop filter should take it from the table below.
 The `vct` pin has no internal filter, so the loop filter's noise enters the
 phase noise through this gain.
 
 ## Electrical characteristics
 
-All figures come from the CI run of commit c8d9aee on a clean clone
-(`.ci/run`, which runs `signoff run signoff/cartune.toml`), at the four
+All figures come from the CI run of commit 99770a5 on a clean clone
+(`.ci/run`, which runs `signoff run` on every configuration), at the four
 corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot (ff, 1.32 V,
 105 C, bcs passives). Each simulates the drawn bias, ring and buffer as
-extracted (capacitance only).
+extracted (capacitance only), and the rows marked "macro extracted whole"
+simulate the assembled macro (signoff/macro.toml).
 Min and max are taken over the four corners, typical is tt. Mismatch rows
 use ten fixed-seed samples at tt. `clk_out` drives four sg13g2_buf_4 inputs
 and 20 fF of wire.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Frequency | band 3, `vct` 0.35 V | 432.1 | 523.7 | 646.7 | MHz | 450 to 550 at tt |
-| `vct` for 500 MHz | band chosen at the corner | 0.245 | 0.266 | 0.267 | V | 0.2 to 0.5 |
-| `vct` for 500 MHz, mismatch | ten samples at tt | 0.251 | | 0.362 | V | 0.2 to 0.5 |
-| `vct` for 500 MHz, macro extracted whole | band chosen at the corner | 0.245 | 0.266 | 0.268 | V | 0.2 to 0.5 (own row) |
-| Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.76 | 14.99 | 16.31 | % | 10 or more |
-| Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.15 | 10.06 | 11.14 | % | 2 or more |
-| Tuning gain | at 500 MHz | 253.8 | 289.0 | 334.7 | MHz/V | |
-| Supply pushing | 1.08 to 1.32 V at fixed band and `vct` | 0.84 | 0.84 | 2.09 | % | 4 at most |
-| Supply ripple sensitivity | 5 mV peak at 5 MHz on vdd | 3.50 | 4.92 | 31.6 | %/V | 40 at most, 6.5 at tt and ff_hot (own rows) |
-| Power | 500 MHz | 0.544 | 0.707 | 0.968 | mW | 0.8 at most, tt |
-| Supply current, running | band 3, `vct` 0.35 V | 499 | 594 | 747 | uA | |
-| Supply current, disabled | `en` low | 0.0014 | 0.054 | 2.09 | uA | 5 at most (own row) |
+| Frequency | band 3, `vct` 0.35 V | 432.2 | 523.5 | 646.3 | MHz | 450 to 550 at tt |
+| `vct` for 500 MHz | band chosen at the corner | 0.246 | 0.267 | 0.267 | V | 0.2 to 0.5 |
+| `vct` for 500 MHz, mismatch | ten samples at tt | 0.255 | | 0.359 | V | 0.2 to 0.5 |
+| `vct` for 500 MHz, macro extracted whole | band chosen at the corner | 0.246 | 0.266 | 0.268 | V | 0.2 to 0.5 (own row) |
+| Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.76 | 14.98 | 16.33 | % | 10 or more |
+| Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.15 | 10.05 | 11.17 | % | 2 or more |
+| Tuning gain | at 500 MHz | 253.7 | 290.5 | 333.2 | MHz/V | |
+| Supply pushing | 1.08 to 1.32 V at fixed band and `vct` | 0.82 | 0.82 | 2.07 | % | 4 at most |
+| Supply ripple sensitivity | 5 mV peak at 5 MHz on vdd | 3.52 | 4.83 | 31.5 | %/V | 40 at most, 6.5 at tt and ff_hot (own rows) |
+| Power | 500 MHz | 0.544 | 0.709 | 0.970 | mW | 0.8 at most, tt |
+| Supply current, running | band 3, `vct` 0.35 V | 500 | 594 | 748 | uA | |
+| Supply current, disabled | `en` low | 0.0024 | 0.055 | 2.10 | uA | 5 at most (own row) |
+| Largest voltage between two device terminals | 500 MHz point, macro extracted whole | 1.138 | 1.247 | 1.364 | V | 1.6 at most (own row) |
+| Largest voltage between two device terminals | 500 MHz point, ss and ff at -40 C and 1.32 V | 1.362 | | 1.375 | V | 1.6 at most (own row) |
 | Output swing | share of vdd | 101.7 | 103.1 | 105.2 | % | 90 or more |
 | Duty cycle | band 3, `vct` 0.35 V | 48.4 | 49.1 | 49.5 | % | |
-| Rise time, 10 to 90 % | at the load | 90.2 | 105.5 | 139.2 | ps | |
+| Rise time, 10 to 90 % | at the load | 90.0 | 105.5 | 139.1 | ps | |
 | Fall time, 90 to 10 % | at the load | 161.5 | 179.0 | 258.9 | ps | |
 | First clock edge after enable | full swing from the first cycle | 0.480 | 0.595 | 0.885 | us | 2 at most |
 | First high pulse of `clk_out` | after enable | 0.74 | 0.85 | 0.85 | ns | 2 at most (own row) |
-| Settling from enable | period within 2 % | 0.480 | 0.696 | 1.069 | us | 2 at most (own row) |
-| First clock edge, mismatch | ten samples | 0.578 | | 0.606 | us | 2 at most (own row) |
-| First high pulse, mismatch | ten samples | 0.82 | | 0.88 | ns | 2 at most (own row) |
-| Settling from enable, mismatch | period within 2 %, ten samples | 0.578 | | 0.771 | us | 2 at most (own row) |
+| Settling from enable | period within 2 % | 0.480 | 0.686 | 1.072 | us | 2 at most (own row) |
+| First clock edge, mismatch | ten samples | 0.578 | | 0.607 | us | 2 at most (own row) |
+| First high pulse, mismatch | ten samples | 0.81 | | 0.87 | ns | 2 at most (own row) |
+| Settling from enable, mismatch | period within 2 %, ten samples | 0.580 | | 0.779 | us | 2 at most (own row) |
 | Bias settling from a supply ramp | 1 us and 20 us ramps, `en` high | 0.015 | 0.015 | 0.568 | us | 2 at most |
 | Bias settling from a supply ramp | ff, 105 C, 1.08 V | | | 0.840 | us | 2 at most (own row) |
 | Phase noise, estimate | 1 MHz offset from 500 MHz | -103.8 | -102.7 | -102.2 | dBc/Hz | -93 at most, -100 at tt (stretch) |
 | Figure of merit, estimate | on macro power | -159.0 | -158.2 | -157.2 | dBc/Hz | -157 at tt (stretch) |
-| Model frequency error | held-out points, tt | | 0.26 | | % | 3 at most |
+| Model frequency error | held-out points, tt | | 0.30 | | % | 3 at most |
 
 The frequency at band 3 and `vct` 0.35 V spreads from 428 to 650 MHz over
 the corners, and the bands bring 500 MHz back into the tuning range at each
@@ -111,10 +114,10 @@ same run.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 409 | 348 | 300 | 262 | 231 | 206 | 184 | 166 |
+| tt | 408 | 348 | 300 | 262 | 231 | 206 | 184 | 167 |
 | ss_cold | 304 | 266 | 232 | 208 | 183 | 165 | 147 | 133 |
-| ss_cold_bcs | 407 | 350 | 307 | 268 | 239 | 213 | 193 | 174 |
-| ff_hot | 564 | 474 | 405 | 351 | 306 | 270 | 239 | 214 |
+| ss_cold_bcs | 406 | 347 | 307 | 268 | 239 | 212 | 193 | 174 |
+| ff_hot | 564 | 474 | 404 | 350 | 306 | 270 | 239 | 212 |
 
 The varactors stop tuning near `vct` 0.5 V (0.4 V at ss_cold, read on the
 0.1 V grid of the tuning table), so the flat part of each curve above it is
@@ -138,11 +141,11 @@ same run.
 
 | Path (dBc/Hz at 1 MHz) | tt | ss_cold | ss_cold_bcs | ff_hot |
 |---|---|---|---|---|
-| Ring devices | -107.8 | -109.0 | -108.4 | -106.9 |
-| Current source | -104.5 | -103.4 | -106.0 | -105.9 |
+| Ring devices | -107.9 | -109.0 | -108.4 | -106.9 |
+| Current source | -104.5 | -103.4 | -106.1 | -105.9 |
 | Bias and filters | -116.1 | -117.3 | -116.3 | -114.5 |
 | Buffer | -175.4 | -173.0 | -178.4 | -177.1 |
-| Macro noise on `vct` | -164.4 | -166.8 | -168.7 | -159.4 |
+| Macro noise on `vct` | -164.3 | -166.8 | -168.7 | -159.5 |
 | Total | -102.7 | -102.2 | -103.8 | -103.0 |
 
 The loop filter's resistors and the bench's drivers are not counted, because
@@ -164,16 +167,16 @@ bench finds the 500 MHz point as `op500` does, puts a 5 mV peak sine on the
 macro's vdd (the standard cells' supply stays clean), and fits the period of
 every cycle of `clk_out` over two ripple periods to a mean, a slow drift
 and a sine and cosine at the ripple frequency. The table gives the peak
-deviation per volt of ripple at 5 MHz from the CI run of commit c8d9aee,
+deviation per volt of ripple at 5 MHz from the CI run of commit 99770a5,
 and the sidebands that a 10 mV peak-to-peak ripple gives
 (20 log(deviation / 2 f_ripple)).
 
 | Corner | Band | Deviation for 5 mV peak | Per volt of ripple | Sidebands, 10 mV peak to peak | Phase against the ripple |
 |---|---|---|---|---|---|
-| tt | 3 | 123.2 kHz | 4.92 %/V | -38.2 dBc | 30 deg |
-| ss_cold | 0 | 266.4 kHz | 10.6 %/V | -31.5 dBc | 29 deg |
-| ss_cold_bcs | 4 | 790.8 kHz | 31.6 %/V | -22.0 dBc | 9 deg |
-| ff_hot | 6 | 87.9 kHz | 3.50 %/V | -41.1 dBc | 31 deg |
+| tt | 3 | 120.9 kHz | 4.83 %/V | -38.4 dBc | 31 deg |
+| ss_cold | 0 | 264.2 kHz | 10.6 %/V | -31.6 dBc | 29 deg |
+| ss_cold_bcs | 4 | 789.1 kHz | 31.5 %/V | -22.1 dBc | 9 deg |
+| ff_hot | 6 | 88.4 kHz | 3.52 %/V | -41.1 dBc | 31 deg |
 
 The frequency rises with vdd at every corner. For the same deviation a
 lower ripple frequency gives larger sidebands, by 14 dB at 1 MHz. At
@@ -197,7 +200,7 @@ periods from 0.5 MHz up, two at 0.2 MHz and one at 0.1 MHz.
 Below 2 MHz the sensitivity is flat and nearly in phase with the ripple.
 Above 2 MHz a share that leads the ripple grows (45 degrees at 10 MHz at
 tt), as a capacitive coupling would give; its path was not traced. The
-static pushing at tt (0.84 % over 0.24 V, 3.5 %/V) is lower than the
+static pushing at tt (0.82 % over 0.24 V, 3.4 %/V) is lower than the
 0.1 MHz figure, because below the filters' corners (about 4 kHz on `pgate`
 and 40 kHz on `pcas`) the source's gates follow the bias, which corrects part
 of the change.
@@ -212,7 +215,7 @@ After `en` rises, `clk_out` stays low while the bias starts and its driver
 brings `pgate` to its final value. The bias then releases the ring, and the
 first edge of `clk_out` comes 0.59 us after enable at tt (0.88 us at
 ss_cold). The first cycle runs at full current, so its high pulse lasts
-0.85 ns. The period is within 2 % of its final value 0.70 us after enable
+0.85 ns. The period is within 2 % of its final value 0.69 us after enable
 at tt and 1.07 us at ss_cold, as the bias's cascode filter settles.
 
 ## Model
@@ -227,8 +230,8 @@ the run named in its first line, with the run's phase noise and the first
 rising edge of `clk_out` after enable. The model bench compares the model
 with the extracted transistors at `vct` 0.25 and 0.45 V in every band,
 points that the fit did not use. The committed parameters are fitted to the
-sign-off run of commit aabfb64, whose figures the CI run of commit c8d9aee
-repeats, and with them the largest error is 0.26 %.
+sign-off run of commit aabfb64. In the CI run of commit 99770a5 their
+largest error is 0.30 %.
 
 | Model parameter | Value |
 |---|---|
@@ -246,13 +249,13 @@ repeats, and with them the largest error is 0.26 %.
 |---|---|---|
 | cartune (macro) | 453.52 um x 226.38 um | layout/cartune.tcl |
 | cartune_bias | 331.84 um x 226.12 um | layout/bias.tcl |
-| cartune_ring | 115.16 um x 45.52 um | layout/ring.tcl |
+| cartune_ring | 115.16 um x 50.62 um | layout/ring.tcl |
 | cartune_buf | 15.31 um x 43.02 um | layout/buf.tcl |
 
 Every cell passes signoff's DRC and LVS, and the macro's LEF passes
 signoff's check (signoff/macro.toml). In the extraction of the assembled
-macro the five ring nodes carry 13.82 to 14.90 fF of wiring each (budget
-15 fF), and `vrail` 54.4 fF.
+macro the five ring nodes carry 13.81 to 14.89 fF of wiring each (budget
+15 fF), and `vrail` 54.5 fF.
 
 ## Logic
 
@@ -268,11 +271,15 @@ inside the cells, so no synthesis flow, logic bench or logic fault applies.
   drawn geometry (0.02 mV between the bias's diode and the ring source).
 - The whole-macro rows simulate the three leaves, each extracted alone, with
   identical parallel fingers merged. Wiring between the leaves is simulated
-  only in the assembled macro's own row (`vct` for 500 MHz).
-- In the run named above the benches' standard-cell driver and loads were
-  simulated from the kit's netlist; they now take the kit's layout.
-- The crossings of the corners (ff at 105 C and 1.08 V, ff with wcs
-  passives, sf and fs) were run once by hand and are recorded in the design
-  notes, not in CI.
+  only in the assembled macro's own rows (`vct` for 500 MHz and the device
+  voltages).
+- CI runs two crossings of the corners, the bias start-up at ff, 105 C and
+  1.08 V, and the device voltages at ss and ff at -40 C and 1.32 V. The
+  other crossings (ff with wcs passives, sf and fs) were run once by hand
+  and are recorded in the design notes.
 - Mismatch was simulated at tt only, in ten samples. With merged fingers the
   kit's width and length spread falls on the whole group at once.
+- The device voltage rows read the run at the 500 MHz point from 20 to 45 ns,
+  after the ring has settled. The transient after enable is not part of
+  them. Every device is held to the 1.6 V rating of the sg13_lv devices,
+  capacitors and resistors included.

@@ -131,3 +131,19 @@ seconds on one core) beside the sign-off run instead of ahead of it. The
 CI run of commit c8d9aee still took 31.3 minutes and 233 CPU-minutes. The
 search's two supply-pushing runs now sit in their own file, which only
 `op500` includes, so `ripple` and `macro_op500` skip them.
+
+## Device voltages and the far plate divider
+
+The device voltage rows add two runs of `macro_op500` (ss and ff at -40 C
+and 1.32 V) and, in each of its six runs, 25 ns of the assembled macro at a
+20 ps step with every node saved, read back by the post step in about 3 s.
+The far plate divider adds four rhigh devices and about 85 wiring
+capacitors to the ring's extraction. Run alone on an idle machine at tt,
+`startup` took 8 min 33 s against 8 min 20 s before the divider and `sim`
+52 s against 50 s. The clean-clone CI run of commit 99770a5 took 46.4
+minutes on 8 cores and 347 CPU-minutes, against 33.6 minutes and 251
+CPU-minutes for commit 23d739d. In that run `startup` took 20 to 24 minutes
+a corner beside the other benches, against about 8.5 minutes alone. The
+runs alone put the divider's cost at about 3 %, so most of the rise in wall
+and CPU time is not work that the change added, and where it came from was
+not traced. The aim of 30 minutes stays missed.
