@@ -27,13 +27,13 @@ proc device {name nodes} {
 }
 
 # Compact view of a device list
-proc brief {devices} {
+proc summary {devices} {
     lmap device $devices {list [dict get $device name] [dict get $device model] [dict get $device nodes]}
 }
 
 test devices-flatten "two levels flatten to ngspice's node names, wiring capacitors left out" -body {
     set text [::cartune::read_file [file join $cases terminals_cells.spice]]
-    join [brief [::cartune::spice_devices $text "XDUT in out vdd 0 pair"]] \n
+    join [summary [::cartune::spice_devices $text "XDUT in out vdd 0 pair"]] \n
 } -result [join {
     {xdut.x1.xmp sg13_lv_pmos {xdut.mid in vdd vdd}}
     {xdut.x1.xmn sg13_lv_nmos {xdut.mid in 0 0}}
@@ -45,7 +45,7 @@ test devices-flatten "two levels flatten to ngspice's node names, wiring capacit
 
 test devices-leaf "a leaf cell alone gives its own devices" -body {
     set text [::cartune::read_file [file join $cases terminals_cells.spice]]
-    brief [::cartune::spice_devices $text "xs n1 n2 spare"]
+    summary [::cartune::spice_devices $text "xs n1 n2 spare"]
 } -result {{xs.xr rsil {n1 n2 0}}}
 
 test devices-missing-cell "an instance of a cell that is not there fails" -body {
