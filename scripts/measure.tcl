@@ -512,39 +512,19 @@ proc ::cartune::figures {text} {
     return $result
 }
 
-# Per-device noise of one ngspice noise point, from an ASCII raw file
+# Per-device noise of one ngspice noise point, from its raw file
 #
 # Returns a dict from device name to {total flicker}, both in A^2/Hz when
 # the output is a 1 ohm current sense. ngspice gives each generator as a
 # root density, and lists a device's total under its bare name.
 proc ::cartune::read_noise_raw {path} {
-    set lines [split [read_file $path] \n]
-    set variables [lsearch -exact $lines "Variables:"]
-    set values [lsearch -exact $lines "Values:"]
-    if {$variables < 0 || $values < 0 || $values < $variables} {
-        error "noise file $path: not an ASCII raw file"
+    set raw [read_raw_file $path]
+    if {[dict get $raw points] != 1} {
+        error "noise file $path: [dict get $raw points] points, one expected"
     }
-    set names {}
-    foreach line [lrange $lines [expr {$variables + 1}] [expr {$values - 1}]] {
-        set fields [split [string trimleft $line \t] \t]
-        if {[llength $fields] < 2} {
-            error "noise file $path: garbled variable line '$line'"
-        }
-        lappend names [lindex $fields 1]
-    }
-    set numbers {}
-    foreach line [lrange $lines [expr {$values + 1}] end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        set value [lindex $fields end]
-        if {![string is double -strict $value]} {
-            error "noise file $path: '$value' is not a number"
-        }
-        lappend numbers $value
-    }
-    if {[llength $numbers] != [llength $names]} {
-        error "noise file $path: [llength $names] variables but [llength $numbers] values"
-    }
+    set names [dict get $raw names]
+    set numbers [dict get $raw values]
+
     # split device totals from their generators
     set generators {}
     foreach name $names value $numbers {
@@ -911,23 +891,40 @@ proc ::cartune::ripple_fit {edges rippleFrequency} {
         drift [expr {$slope / $half}] residual [expr {sqrt($squares / [llength $frequencies])}]]
 }
 
-# Records of a SPICE netlist, lower case, with continuation lines joined
-proc ::cartune::netlist_records {text} {
+# Group netlist lines into records, each a first line and its '+' lines
+proc ::cartune::spice_records {lines path} {
     set records {}
-    foreach line [split [string tolower $text] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        regsub -all {\s*=\s*} $line = line
+    set number 0
+    foreach line $lines {
+        incr number
         if {[string index $line 0] eq "+"} {
-            if {[llength $records] == 0} {
-                error "netlist: a continuation line comes first"
+            if {![llength $records]} {
+                error "$path:$number: continuation line with nothing before it"
             }
-            lset records end "[lindex $records end] [string range $line 1 end]"
-        } else {
-            lappend records $line
+            set last [lindex $records end]
+            set previous [string trim [lindex [dict get $last lines] end]]
+            if {$previous eq "" || [string index $previous 0] eq "*"} {
+                error "$path:$number: continuation line after a comment or blank line"
+            }
+            dict lappend last lines $line
+            lset records end $last
+            continue
         }
+        lappend records [dict create number $number lines [list $line]]
     }
     return $records
+}
+
+# Text of one record, its continuation lines joined
+proc ::cartune::record_text {record} {
+    set text ""
+    foreach line [dict get $record lines] {
+        if {[string index $line 0] eq "+"} {
+            set line [string range $line 1 end]
+        }
+        append text " " [string trimright $line \r]
+    }
+    return [string trim $text]
 }
 
 # Devices under one instance, each a dict of name, model and terminal nodes
@@ -941,8 +938,11 @@ proc ::cartune::spice_devices {text instance} {
     set ports {}
     set lines {}
     set current ""
-    foreach record [netlist_records $text] {
-        set fields [regexp -all -inline {\S+} $record]
+    foreach record [spice_records [split $text \n] netlist] {
+        set line [string tolower [record_text $record]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub -all {\s*=\s*} $line = line
+        set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
             .subckt {
                 if {$current ne ""} {
@@ -1023,23 +1023,35 @@ proc ::cartune::expand_cell {cells path cell nodes devicesName} {
     }
 }
 
-# Vectors of an ngspice binary raw file of real values, by name
-proc ::cartune::read_raw {path} {
+# Names and values of an ngspice raw file of real values, ASCII or binary
+#
+# The dict returned holds the variable names in order, the point count and
+# the values as one list, every variable of a point before the next point.
+# Names may hold spaces and repeat, as noise generators do.
+proc ::cartune::read_raw_file {path} {
     set data [read_file $path binary]
-    set start [string first "Binary:\n" $data]
-    if {$start < 0} {
-        error "raw file $path: not a binary raw file"
+    set binaryAt [string first "\nBinary:\n" $data]
+    set asciiAt [string first "\nValues:\n" $data]
+    if {$binaryAt >= 0 && ($asciiAt < 0 || $binaryAt < $asciiAt)} {
+        set start $binaryAt
+        set body [string range $data [expr {$binaryAt + 9}] end]
+    } elseif {$asciiAt >= 0} {
+        set start $asciiAt
+        set binaryAt -1
+        set body [string range $data [expr {$asciiAt + 9}] end]
+    } else {
+        error "raw file $path: not a raw file (no Values: or Binary: line)"
     }
-    set header [split [string trimright [string range $data 0 [expr {$start - 1}]] \n] \n]
-    set data [string range $data [expr {$start + 8}] end]
+
+    # read the header
     set count ""
     set points ""
     set names {}
     set listing 0
-    foreach line $header {
+    foreach line [split [string range $data 0 [expr {$start - 1}]] \n] {
         if {$listing} {
-            set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != 3 || [lindex $fields 0] != [llength $names]} {
+            set fields [split [string trim $line \t] \t]
+            if {[llength $fields] < 2 || [lindex $fields 0] ne [llength $names]} {
                 error "raw file $path: garbled variable line '$line'"
             }
             lappend names [lindex $fields 1]
@@ -1057,13 +1069,48 @@ proc ::cartune::read_raw {path} {
     if {$count eq "" || $points eq "" || $count != [llength $names] || $count == 0} {
         error "raw file $path: the header lists [llength $names] variables against '$count'"
     }
-    if {[string length $data] != 8 * $count * $points} {
-        error "raw file $path: [string length $data] bytes of values, expected [expr {8 * $count * $points}]"
+
+    # read the values, each ASCII point led by its index
+    if {$binaryAt >= 0} {
+        if {[string length $body] != 8 * $count * $points} {
+            error "raw file $path: [string length $body] bytes of values, expected [expr {8 * $count * $points}]"
+        }
+        binary scan $body q* values
+    } else {
+        set words [regexp -all -inline {\S+} $body]
+        if {[llength $words] != ($count + 1) * $points} {
+            error "raw file $path: $count variables over $points points but [expr {[llength $words] - $points}] values"
+        }
+        set values {}
+        set index 0
+        foreach word $words {
+            if {$index % ($count + 1) == 0} {
+                if {$word ne $index / ($count + 1)} {
+                    error "raw file $path: '$word' where point [expr {$index / ($count + 1)}] begins"
+                }
+            } elseif {![string is double -strict $word]} {
+                error "raw file $path: '$word' is not a number"
+            } else {
+                lappend values $word
+            }
+            incr index
+        }
     }
-    binary scan $data q* values
+    return [dict create names $names points $points values $values]
+}
+
+# Vectors of an ngspice raw file, by name
+proc ::cartune::read_raw {path} {
+    set raw [read_raw_file $path]
+    set names [dict get $raw names]
+    set values [dict get $raw values]
+    set count [llength $names]
     set result {}
     set index 0
     foreach name $names {
+        if {[dict exists $result $name]} {
+            error "raw file $path: variable $name comes twice"
+        }
         set column {}
         for {set k $index} {$k < [llength $values]} {incr k $count} {
             lappend column [lindex $values $k]

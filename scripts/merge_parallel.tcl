@@ -6,35 +6,6 @@ namespace eval ::cartune::merge {
     variable models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 }
 
-# Group physical lines into records, each a first line and its '+' lines
-proc ::cartune::merge::records {lines path} {
-    set records {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string index $line 0] eq "+"} {
-            if {![llength $records]} {
-                error "$path:$number: continuation line with nothing before it"
-            }
-            set last [lindex $records end]
-            if {[is_comment [lindex [dict get $last lines] end]]} {
-                error "$path:$number: continuation line after a comment or blank line"
-            }
-            dict lappend last lines $line
-            lset records end $last
-            continue
-        }
-        lappend records [dict create number $number lines [list $line]]
-    }
-    return $records
-}
-
-# Comment or blank line
-proc ::cartune::merge::is_comment {line} {
-    set text [string trim $line]
-    return [expr {$text eq "" || [string index $text 0] eq "*"}]
-}
-
 # Name of the MOS model an X line calls, or empty
 proc ::cartune::merge::mos_model {text} {
     variable models
@@ -53,14 +24,7 @@ proc ::cartune::merge::mos_model {text} {
 proc ::cartune::merge::parse_device {record path} {
     set number [dict get $record number]
     set where "$path:$number"
-    set text ""
-    foreach line [dict get $record lines] {
-        if {[string index $line 0] eq "+"} {
-            set line [string range $line 1 end]
-        }
-        append text " " [string trimright $line \r]
-    }
-    set text [string trim $text]
+    set text [::cartune::record_text $record]
     if {[regexp {[;$]} $text]} {
         error "$where: inline comment in a device line: $text"
     }
@@ -151,19 +115,14 @@ proc ::cartune::merge::device_key {device} {
 
 # One line for a group, written as its first device with the total m
 proc ::cartune::merge::group_line {record count} {
-    set text ""
     set ending ""
     foreach line [dict get $record lines] {
         if {[string index $line end] eq "\r"} {
             set ending \r
         }
-        if {[string index $line 0] eq "+"} {
-            set line [string range $line 1 end]
-        }
-        append text " " [string trimright $line \r]
     }
     set words {}
-    foreach word [regexp -all -inline {\S+} $text] {
+    foreach word [regexp -all -inline {\S+} [::cartune::record_text $record]] {
         if {![string match -nocase m=* $word]} {
             lappend words $word
         }
@@ -175,7 +134,7 @@ proc ::cartune::merge::group_line {record count} {
 # Merge the devices of a netlist's text, each subcircuit on its own
 proc ::cartune::merge::merge_text {text path} {
     set lines [split $text \n]
-    set records [records $lines $path]
+    set records [::cartune::spice_records $lines $path]
 
     # gather the groups, a scope per subcircuit
     set devicesIn 0

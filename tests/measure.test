@@ -379,7 +379,7 @@ test noise-raw "device totals and flicker parts are squared root densities" -bod
 
 test noise-raw-short "a raw file with a value missing fails" -body {
     ::cartune::read_noise_raw [file join [file dirname [file normalize [info script]]] cases noise_short.raw]
-} -returnCodes error -match glob -result {*8 variables but 7 values}
+} -returnCodes error -match glob -result {*8 variables over 1 points but 7 values}
 
 test noise-raw-missing "a missing raw file fails" -body {
     ::cartune::read_noise_raw /nonexistent/cartune/noise.raw
@@ -387,7 +387,7 @@ test noise-raw-missing "a missing raw file fails" -body {
 
 test noise-raw-table "a plain table is not a raw file" -body {
     ::cartune::read_noise_raw [file join [file dirname [file normalize [info script]]] cases wave_good.txt]
-} -returnCodes error -match glob -result {*not an ASCII raw file}
+} -returnCodes error -match glob -result {*not a raw file*}
 
 test resample-grid "samples off the grid are joined by straight lines, across the wrap too" -body {
     # phase 0 lies between 0.8 (0.4) and 1.05 (0.1), a fifth short of the latter

@@ -75,9 +75,14 @@ test raw-ngspice "ngspice's binary waves read back: sources at their peaks" -bod
         [format %.3f [tcl::mathfunc::max {*}[dict get $waves v(c)]]]
 } -result {517 1.000 -0.500 3.000}
 
-test raw-ascii "an ASCII raw file is not read as binary" -body {
-    ::cartune::read_raw [file join $cases terminals_ascii.raw]
-} -returnCodes error -match glob -result {raw file *terminals_ascii.raw: not a binary raw file}
+test raw-ascii "an ASCII raw file reads as the binary one does" -body {
+    set waves [::cartune::read_raw [file join $cases terminals_ascii.raw]]
+    list [dict get $waves time] [dict get $waves v(a)]
+} -result {{0.000000000000000e+00 1.000000000000000e-10} {0.000000000000000e+00 5.000000000000000e-01}}
+
+test raw-table "a plain table is not a raw file" -body {
+    ::cartune::read_raw [file join $cases wave_good.txt]
+} -returnCodes error -match glob -result {raw file *wave_good.txt: not a raw file*}
 
 test raw-cut-short "waves cut short by one value fail" -body {
     set data [::cartune::read_file $pairRaw binary]

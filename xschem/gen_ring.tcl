@@ -201,7 +201,7 @@ foreach node {n2 n3 n4 n5} {
 }
 
 # Add the far plate divider
-rhigh_chain RB_VDD 1000 0 vdd far_bias vss $divider_res "holds the dummy far plates at mid-supply"
-rhigh_chain RB_ENB 1000 200 far_bias enb vss $divider_res "low end on enb, off while disabled"
+rhigh_chain RB_VDD 1000 0 vdd far_bias vss $divider_res "mid-supply for far plates, no DC load, 1 uA"
+rhigh_chain RB_ENB 1000 200 far_bias enb vss $divider_res "same length as RB_VDD, off while disabled"
 
 write_file cartune_ring.sch "$version\nG {}\nK {}\nV {}\nS {}\nE {}\n$body"

@@ -43,8 +43,8 @@ macro draws, TopMetal2 included over the bias's capacitor arrays.
 
 Raise `en` with the supply up. The bias starts and a driver brings the
 filtered source gate to its final value. The bias then releases the ring,
-which starts at full current, so `clk_out` gives its first edge 0.47 to
-0.86 us after enable and its first cycle already has the final period within
+which starts at full current, so `clk_out` gives its first edge 0.48 to
+0.88 us after enable and its first cycle already has the final period within
 a few percent. Until then, and whenever `en` is low, `clk_out` is held low;
 with `en` low the macro draws leakage only.
 
@@ -101,7 +101,7 @@ and 20 fF of wire.
 | Figure of merit, estimate | on macro power | -159.0 | -158.2 | -157.2 | dBc/Hz | -157 at tt (stretch) |
 | Model frequency error | held-out points, tt | | 0.30 | | % | 3 at most |
 
-The frequency at band 3 and `vct` 0.35 V spreads from 428 to 650 MHz over
+The frequency at band 3 and `vct` 0.35 V spreads from 432 to 646 MHz over
 the corners, and the bands bring 500 MHz back into the tuning range at each
 of them. Power above 0.8 mW at ff_hot is allowed, because the limit applies
 at tt. The buffer's output stage is skewed so that it rests low, which
