@@ -9,9 +9,9 @@ architecture, R12 from the first phase-noise run of the whole macro, which
 changed the bias block, R13 to R21 from a reading of the whole macro on
 schematics and of the plan for its layout, model and mismatch runs, and R22
 to R27 from a reading of the plan for the whole drawn macro, R28 from
-the supply-ripple bench on the drawn macro, and R29 from the device voltages
-of the drawn macro. Status is as of the last CI
-signoff run.
+the supply-ripple bench on the drawn macro, R29 from the device voltages
+of the drawn macro, and R30 from the tuning tables. Status is as of the
+last CI signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +298,9 @@ signoff run.
      - high
      - An rhigh divider from vdd to ``enb`` holds them at mid-supply.
      - ``macro_terminal_voltage`` rows in signoff/macro.toml.
+   * - R30
+     - At ss_cold and ff_hot two codes lie nearly equally far from 500 MHz
+       at 0.3 V. The slower code settles near 0.38 V, under 240 MHz/V.
+     - medium
+     - The datasheet gives both codes' ``vct`` and gain.
+     - ``tune`` at every corner.

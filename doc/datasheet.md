@@ -49,12 +49,36 @@ a few percent. Until then, and whenever `en` is low, `clk_out` is held low;
 with `en` low the macro draws leakage only.
 
 Choose the band with the PLL open: set `vct` to 0.3 V and take the code
-whose frequency lies nearest 500 MHz. The loop then steers `vct`, which
-lands between 0.24 and 0.27 V at the four corners. Adjacent bands overlap by
-9 % or more, so a code never leaves a gap. The tuning gain at 500 MHz is
-254 to 333 MHz/V, and the loop filter should take it from the table below.
-The `vct` pin has no internal filter, so the loop filter's noise enters the
-phase noise through this gain.
+whose frequency lies nearest 500 MHz. Adjacent bands overlap by 9 % or more,
+so a code never leaves a gap. The loop then steers `vct` to 500 MHz, where
+the tuning gain is the one in the table below, and the loop filter should be
+sized for it. The `vct` pin has no internal filter, so the loop filter's
+noise enters the phase noise through this gain.
+
+At ss_cold and ff_hot two codes lie almost equally far from 500 MHz at
+0.3 V. In the CI run of commit f78f673 their distances differ by 1.2 and
+1.6 MHz in the tuning tables, and by 0.1 and 1.5 MHz in the op500 search on
+the macro extracted whole. Mismatch moves the frequency far more (ten
+samples at tt need `vct` 0.255 to 0.359 V), so a part can take either code.
+In the slower code (1 at ss_cold, 7 at ff_hot) `vct` settles near 0.38 V,
+close to the varactor knee, where the gain is lower and falls further as
+`vct` rises. The loop must stay stable with either code's gain.
+
+| Corner | Code | Frequency at `vct` 0.3 V | `vct` for 500 MHz | Gain in the 0.1 V step that holds 500 MHz | Gain in the next step up |
+|---|---|---|---|---|---|
+| tt | 3 | 509.3 MHz | 0.268 V | 289 MHz/V | 235 MHz/V |
+| ss_cold | 0 | 517.3 MHz | 0.249 V | 339 MHz/V | 269 MHz/V |
+| ss_cold | 1 | 481.4 MHz | 0.378 V | 237 MHz/V | 71 MHz/V |
+| ss_cold_bcs | 4 | 508.0 MHz | 0.268 V | 253 MHz/V | 225 MHz/V |
+| ff_hot | 6 | 513.6 MHz | 0.248 V | 260 MHz/V | 217 MHz/V |
+| ff_hot | 7 | 484.8 MHz | 0.379 V | 192 MHz/V | 101 MHz/V |
+
+The table comes from the tuning tables of the same run, whose circuits and
+benches are those of commit 99770a5, with `vct` interpolated linearly
+between the tables' 0.1 V points. The op500 search, which follows the same
+procedure, picks the first code listed at each corner, and its own `vct`
+and gain in the electrical characteristics lie within 0.003 V and 2 % of
+those here.
 
 ## Electrical characteristics
 
@@ -72,12 +96,12 @@ and 20 fF of wire.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
 | Frequency | band 3, `vct` 0.35 V | 432.2 | 523.5 | 646.3 | MHz | 450 to 550 at tt |
-| `vct` for 500 MHz | band chosen at the corner | 0.246 | 0.267 | 0.267 | V | 0.2 to 0.5 |
+| `vct` for 500 MHz | code picked by the op500 search (tt 3, ss_cold 0, ss_cold_bcs 4, ff_hot 6) | 0.246 | 0.267 | 0.267 | V | 0.2 to 0.5 |
 | `vct` for 500 MHz, mismatch | ten samples at tt | 0.255 | | 0.359 | V | 0.2 to 0.5 |
-| `vct` for 500 MHz, macro extracted whole | band chosen at the corner | 0.246 | 0.266 | 0.268 | V | 0.2 to 0.5 (own row) |
+| `vct` for 500 MHz, macro extracted whole | code picked by its own search, the same as above | 0.246 | 0.266 | 0.268 | V | 0.2 to 0.5 (own row) |
 | Fine tuning span | `vct` 0.1 to 0.6 V, worst band | 13.76 | 14.98 | 16.33 | % | 10 or more |
 | Band overlap | `vct` 0.1 to 0.6 V, worst pair | 9.15 | 10.05 | 11.17 | % | 2 or more |
-| Tuning gain | at 500 MHz | 253.7 | 290.5 | 333.2 | MHz/V | |
+| Tuning gain | at 500 MHz in the code the op500 search picks, over `vct` ±20 mV | 253.7 | 290.5 | 333.2 | MHz/V | |
 | Supply pushing | 1.08 to 1.32 V at fixed band and `vct` | 0.82 | 0.82 | 2.07 | % | 4 at most |
 | Supply ripple sensitivity | 5 mV peak at 5 MHz on vdd | 3.52 | 4.83 | 31.5 | %/V | 40 at most, 6.5 at tt and ff_hot (own rows) |
 | Power | 500 MHz | 0.544 | 0.709 | 0.970 | mW | 0.8 at most, tt |
