@@ -35,7 +35,7 @@ all: netlist
 netlist: $(NETLISTS) $(MACRO_NETLIST)
 
 # The bias schematic is typed out from the device table that layout/bias.tcl reads too
-xschem/cartune_bias.sch: $(wildcard xschem/gen_bias.tcl xschem/bias_sizes.tcl)
+xschem/cartune_bias.sch: $(wildcard xschem/gen_bias.tcl xschem/bias_sizes.tcl xschem/series.tcl)
 	tclsh xschem/gen_bias.tcl > $@.new && mv $@.new $@
 
 $(MACRO_NETLIST): spice/cartune.spice $(NETLISTS)

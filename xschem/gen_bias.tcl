@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bias_sizes.tcl]
+source [file join $here series.tcl]
 
 set lines {}
 set label_count 0
@@ -61,15 +62,7 @@ foreach {title devices} $bias_groups {
             }
             rsil - rhigh {
                 # Expand a segmented resistor into its segments in series
-                set count 1
-                set segment {}
-                foreach item $size {
-                    if {[string match series=* $item]} {
-                        set count [string range $item 7 end]
-                    } else {
-                        lappend segment $item
-                    }
-                }
+                lassign [series_split $size] count segment
                 set top [lindex $nets 0]
                 for {set k 1} {$k <= $count} {incr k} {
                     set bottom [expr {$k == $count ? [lindex $nets 1] : "[string tolower $name]_$k"}]

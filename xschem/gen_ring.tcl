@@ -13,6 +13,7 @@ set version {v {xschem version=3.4.7 file_version=1.2
 
 # Device sizes, shared with layout/ring.tcl
 source [file join $here ring_sizes.tcl]
+source [file join $here series.tcl]
 
 # Emit helpers
 proc kv {text} {
@@ -77,15 +78,7 @@ proc rhigh {name x y top bottom bulk sz reason} {
 
 # Equal rhigh segments in series, named NAME_1..NAME_N as drawn
 proc rhigh_chain {name x y top bottom bulk sz reason} {
-    set count 1
-    set segment {}
-    foreach item $sz {
-        if {[string match series=* $item]} {
-            set count [string range $item 7 end]
-        } else {
-            lappend segment $item
-        }
-    }
+    lassign [series_split $sz] count segment
     for {set k 1} {$k <= $count} {incr k} {
         set end [expr {$k == $count ? $bottom : "[string tolower $name]_$k"}]
         rhigh ${name}_$k [expr {$x + ($k - 1) * 150}] $y $top $end $bulk $segment $reason
